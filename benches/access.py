@@ -1,0 +1,50 @@
+"""Read access of the whole macro: reads of 1 and of 0 on every bit, word line to SAO or SAOB."""
+
+import rsbench
+import rsmeas
+from rsbench import Cycle
+
+ONES_ROW, ZEROS_ROW = 3, 12
+
+
+def main():
+    where = rsbench.corner()
+    wake = [Cycle(pd=1)] + [Cycle() for _ in range(4)]
+    body = wake + [Cycle(ce=1, we=1, addr=ONES_ROW, data=0xFFFF), Cycle(ce=1, we=1, addr=ZEROS_ROW, data=0x0000),
+                   Cycle(ce=1, addr=ONES_ROW), Cycle(), Cycle(ce=1, addr=ZEROS_ROW), Cycle()]
+    reads = {len(wake) + 2: (ONES_ROW, 1), len(wake) + 4: (ZEROS_ROW, 0)}
+    macro = rsbench.Macro(cycles=body)
+    bits = range(rsbench.WIDTH)
+    vectors = [f"xr.wl{ONES_ROW}", f"xr.wl{ZEROS_ROW}", "xr.sae"] + [f"xr.sao{bit}" for bit in bits] + [
+        f"xr.saob{bit}" for bit in bits] + [f"xr.xs{bit}.{line}" for bit in bits for line in ("bl", "blb")] + rsbench.word_nodes()
+    waves = rsbench.run_macro(where, macro, "access", vectors)
+
+    worst, split, wrong = 0.0, None, 0
+    for index, (row, data) in reads.items():
+        start, stop = macro.rise(index), macro.fall(index)
+        sae = rsmeas.crossing(*waves["xr.sae"], where.vdd / 2, "rise", start, stop)
+        for bit in bits:
+            seconds, _ = rsmeas.read_access(waves[f"xr.wl{row}"], waves[f"xr.sao{bit}"], waves[f"xr.saob{bit}"], data, where.vdd, start, stop)
+            if seconds is None:
+                wrong += 1
+                continue
+            worst = max(worst, seconds)
+            if sae is not None:
+                bl = rsmeas.level_at(*waves[f"xr.xs{bit}.bl"], sae)
+                blb = rsmeas.level_at(*waves[f"xr.xs{bit}.blb"], sae)
+                gap = (bl - blb) if data else (blb - bl)
+                split = gap if split is None else min(split, gap)
+        # Q is checked a cycle after the read, past an idle cycle.
+        word = rsbench.read_word(waves, macro.rise(index + 2) - 0.05 * macro.period, where.vdd)
+        wrong += word != (0xFFFF if data else 0x0000)
+
+    rsbench.figure("t_access_ns", rsmeas.FAIL_TIME_NS if wrong else 1e9 * worst)
+    rsbench.figure("wrong_reads", wrong)
+    rsbench.figure("split_mv", 1e3 * split if split is not None and not wrong else 0.0)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except rsmeas.MeasureError as error:
+        raise SystemExit(f"access: {error}")

@@ -1,0 +1,301 @@
+"""Deck building and ngspice runs for Retsnap's command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import rsmeas
+
+ROOT = Path(__file__).resolve().parents[1]
+SPICE = ["rs_slice", "rs_rowdec", "rs_ctrl", "rs_dio", "retsnap"]
+EDGE = 100e-12
+WIDTH = 16
+ROWS = 16
+
+
+# CORNER AND RUN FOLDER
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner():
+    try:
+        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                      os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                      Path(os.environ["SIGNOFF_NETLIST"]))
+    except (KeyError, ValueError) as error:
+        sys.exit(f"this bench runs under signoff, which sets SIGNOFF_*: {error}")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def includes(where, spice=()):
+    lines = [f".include {where.header}", f".include {where.netlist}"]
+    return "\n".join(lines + [f".include {ROOT / 'spice' / (name + '.spice')}" for name in spice]) + "\n"
+
+
+def ngspice(where, name, body):
+    """Run one deck in the run folder; any ngspice error stops the bench."""
+    deck = where.folder / f"{name}.sp"
+    log = where.folder / f"{name}.log"
+    deck.write_text(f"* {name} at {where.name}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where.folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    bad = re.search(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*)$", text)
+    if done.returncode != 0 or bad:
+        raise rsmeas.MeasureError(f"ngspice failed in {name}: {bad[1] if bad else 'exit ' + str(done.returncode)}; see {log}")
+    return text
+
+
+# BUTTERFLY OF ONE OR MORE CELLS
+
+def butterfly_deck(where, cells, wl_on, vcell, bridge=None, nominal=False, tag="bf"):
+    """Two DC sweeps per cell: q forced with qb free, then qb forced with q free.
+
+    A node is forced through 1 mohm and released through 1 Tohm, so the same drawn devices
+    serve both halves of the butterfly.
+    """
+    lines = [includes(where)]
+    if nominal:
+        lines.append(".param mc_mm_switch=0")
+    lines += [f"vcell vc 0 {vcell}", f"vbit bl 0 {{vdd}}", f"vword wl 0 {where.vdd if wl_on else 0}", "vforce nf 0 0"]
+    for cell in range(cells):
+        lines += [f"xc{cell} bl bl wl vc 0 rs_bitcell",
+                  f"rq{cell} xc{cell}.q nf 1e12", f"rqb{cell} xc{cell}.qb nf 1e12"]
+    if bridge is not None:
+        lines.append(f"rbridge xc0.q xc0.qb {bridge:.6g}")
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for cell in range(cells):
+        for forced, free, label in (("q", "qb", "f"), ("qb", "q", "b")):
+            other = "qb" if forced == "q" else "q"
+            control += [f"alter rq{cell} = {1e-3 if forced == 'q' else 1e12}", f"alter rqb{cell} = {1e-3 if forced == 'qb' else 1e12}",
+                        f"dc vforce 0 {vcell} {vcell / 360:.6g}",
+                        f"wrdata {tag}_{cell}{label}.dat v(xc{cell}.{other})"]
+    control += ["quit", ".endc"]
+    return "\n".join(lines + control)
+
+
+def butterfly_snm(where, cells, wl_on, vcell, bridge=None, nominal=False, tag="bf"):
+    ngspice(where, tag, butterfly_deck(where, cells, wl_on, vcell, bridge, nominal, tag))
+    margins = []
+    for cell in range(cells):
+        forward = _sweep(where.folder / f"{tag}_{cell}f.dat")
+        backward = _sweep(where.folder / f"{tag}_{cell}b.dat")
+        margins.append(rsmeas.butterfly_snm(forward, backward))
+    return margins
+
+
+def _sweep(path):
+    try:
+        lines = path.read_text().split("\n")
+        rows = [list(map(float, line.split())) for line in lines[1:] if line.strip()]
+    except (OSError, ValueError) as error:
+        raise rsmeas.MeasureError(f"cannot read {path}: {error}") from None
+    if len(rows) < 3 or any(len(row) != 2 for row in rows):
+        raise rsmeas.MeasureError(f"{path} is not a two-column sweep")
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+# WHOLE MACRO
+
+@dataclass
+class Cycle:
+    """One clock cycle at the pins. data is the word on D; tm with ce starts a test cycle."""
+
+    ce: int = 0
+    we: int = 0
+    tm: int = 0
+    addr: int = 0
+    data: int = 0
+    pd: int = 0
+
+
+@dataclass
+class Macro:
+    period: float = 20e-9
+    start: float = 10e-9                    # first rising edge
+    cycles: list = field(default_factory=list)
+    trim: int = 0b100
+    extra: list = field(default_factory=list)
+    saves: list = field(default_factory=list)
+    high: float = 0.5                       # clock high share
+
+    def rise(self, index):
+        return self.start + index * self.period
+
+    def fall(self, index):
+        return self.rise(index) + self.high * self.period
+
+    def stop(self):
+        return self.rise(len(self.cycles)) + 0.2 * self.period
+
+
+def _pwl(points, vdd):
+    """A PWL of levels that change with 100 ps edges, from (time, level) steps."""
+    words, last = ["0", f"{points[0][1] * vdd:.4g}"], points[0][1]
+    for when, level in points[1:]:
+        if level != last:
+            words += [f"{when:.6g}", f"{last * vdd:.4g}", f"{when + EDGE:.6g}", f"{level * vdd:.4g}"]
+            last = level
+    return "pwl(" + " ".join(words) + ")"
+
+
+def pin_waves(macro, initial_pd=0):
+    """Levels of every input pin. Inputs change a quarter period before each rising edge."""
+    setup = macro.period / 4
+    waves = {name: [(0.0, 0)] for name in ["CE", "WE", "TM", "PD"] + [f"A{b}" for b in range(4)] + [f"D{b}" for b in range(WIDTH)]}
+    waves["PD"] = [(0.0, initial_pd)]
+    for index, cycle in enumerate(macro.cycles):
+        when = macro.rise(index) - setup
+        levels = {"CE": cycle.ce, "WE": cycle.we, "TM": cycle.tm, "PD": cycle.pd}
+        levels |= {f"A{b}": cycle.addr >> b & 1 for b in range(4)}
+        levels |= {f"D{b}": cycle.data >> b & 1 for b in range(WIDTH)}
+        for name, level in levels.items():
+            waves[name].append((when, level))
+    clock = [(0.0, 0)]
+    for index in range(len(macro.cycles)):
+        clock += [(macro.rise(index), 1), (macro.fall(index), 0)]
+    waves["CLK"] = clock
+    for bit in range(3):
+        waves[f"TRIM{bit}"] = [(0.0, macro.trim >> bit & 1)]
+    return waves
+
+
+def macro_deck(where, macro, analysis, initial_pd=0, waves=None):
+    """The whole macro with every digital pin through a buf_2, supplies through 1 ohm, Q loaded."""
+    waves = waves or pin_waves(macro, initial_pd)
+    pins = ["CLK", "CE", "WE", "TM"] + [f"A{b}" for b in range(4)] + [f"D{b}" for b in range(WIDTH)]
+    pins += [f"Q{b}" for b in range(WIDTH)] + ["PD", "TRIM0", "TRIM1", "TRIM2", "RDY"]
+    # KLU halves the run time of the whole macro against the default sparse solver.
+    lines = [includes(where, SPICE), ".option klu"]
+    lines += ["* SUPPLIES", "vvdd vdd_src 0 {vdd}", "rvdd vdd_src vdd 1", "vvddm vddm_src 0 {vdd}", "rvddm vddm_src vddm 1",
+              "vdrv vdrv 0 {vdd}"]
+    lines.append("* PIN DRIVERS")
+    for name, points in waves.items():
+        lines.append(f"vs_{name.lower()} s_{name.lower()} 0 {_pwl(points, where.vdd)}")
+        lines.append(f"xb_{name.lower()} s_{name.lower()} 0 0 vdrv vdrv {name.lower()} sky130_fd_sc_hd__buf_2")
+    lines.append("* OUTPUT LOADS")
+    for bit in range(WIDTH):
+        lines += [f"xl_q{bit} q{bit} 0 0 vdrv vdrv ql{bit} sky130_fd_sc_hd__buf_2", f"cl_q{bit} q{bit} 0 10f"]
+    lines += ["xl_rdy rdy 0 0 vdrv vdrv rdyl sky130_fd_sc_hd__buf_2"]
+    lines.append("* MACRO")
+    lines.append("xr vdd vddm 0 " + " ".join(pin.lower() for pin in pins) + " retsnap")
+    lines += macro.extra
+    lines += [analysis]
+    return "\n".join(lines)
+
+
+def word_nodes():
+    return [f"q{bit}" for bit in range(WIDTH)]
+
+
+def read_word(waves, when, vdd):
+    """The word on Q at one time, or None where a bit sits between the rails."""
+    word = 0
+    for bit in range(WIDTH):
+        level = rsmeas.level_at(*waves[f"q{bit}"], when)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            return None
+        word |= (level > vdd / 2) << bit
+    return word
+
+
+def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, options=""):
+    """Transient of the whole macro; returns {vector: (t, v)} read from wrdata."""
+    maximum = step or macro.period / 40
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"option {options}" if options else "",
+               f"tran 5p {macro.stop():.6g} 0 {maximum:.4g}", f"wrdata {tag}.dat " + " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors),
+               "quit", ".endc"]
+    ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves))
+    return read_single(where.folder / f"{tag}.dat", vectors)
+
+
+def read_single(path, vectors):
+    """A wrdata file written with one time column and the vector names on its first line."""
+    try:
+        lines = [line for line in path.read_text().split("\n") if line.strip()]
+        table = [list(map(float, line.split())) for line in lines[1:]]
+    except (OSError, ValueError) as error:
+        raise rsmeas.MeasureError(f"cannot read {path}: {error}") from None
+    if len(table) < 2 or any(len(row) != len(vectors) + 1 for row in table):
+        raise rsmeas.MeasureError(f"{path} does not hold {len(vectors)} vectors")
+    time = [row[0] for row in table]
+    return {name: (time, [row[index + 1] for row in table]) for index, name in enumerate(vectors)}
+
+
+# HEADER AND ARRAY IN POWER-DOWN
+
+def pattern_word(row):
+    """A distinct word in every row."""
+    return (row * 0x1111) ^ 0x5A5A
+
+
+def cell_nodesets(prefix, high, words=pattern_word):
+    lines = []
+    for row in range(ROWS):
+        for bit in range(WIDTH):
+            one = words(row) >> bit & 1
+            cell = f"{prefix}xs{bit}.xc{row}"
+            lines.append(f".nodeset v({cell}.q)={high if one else 0} v({cell}.qb)={0 if one else high}")
+    return lines
+
+
+def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None):
+    """Header and 16 slices as in power-down: bitlines floating, every control at its power-down level.
+
+    The header's own VDD is fed from vhdr, so the retention current is I(vvddm) + I(vhdr). With
+    ramp, every supply rises from 0 over that many seconds and PD follows the supply.
+    """
+    def supply(name, node):
+        if ramp:
+            return f"{name} {node} 0 pwl(0 0 {ramp:.4g} {where.vdd})"
+        return f"{name} {node} 0 {{vdd}}"
+
+    lines = [includes(where, ["rs_slice"])]
+    lines += [supply("vvddm", "vddm"), supply("vhdr", "vddh"), supply("vvdd", "vdd"), supply("vdrv", "vdrv")]
+    levels = {"pd": 1, "pchb": 1, "wd": 0, "wdb": 1, "wen": 0, "sae": 0, "din": 0, "wl": 0}
+    levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(3)}
+    for name, level in levels.items():
+        if ramp:
+            source = f"pwl(0 0 {ramp:.4g} {where.vdd * level})"
+        else:
+            source = f"{where.vdd * level}"
+        lines.append(f"vs_{name} s_{name} 0 {source}")
+        lines.append(f"xb_{name} s_{name} 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
+    lines.append("xhdr vddm vvdd pd trim0 trim1 trim2 rdy vddh 0 rs_header")
+    wl = " ".join(["wl"] * ROWS)
+    for bit in range(WIDTH):
+        lines.append(f"xs{bit} {wl} pchb wd wdb wen sae din sao{bit} saob{bit} vdd vvdd 0 rs_slice")
+    lines.append(analysis)
+    return "\n".join(lines)
+
+
+def settled_array(where, trim=0b100, tag="settle", guess=0.6, stop=100e-6):
+    """Settled VVDD in power-down from a DC operating point, checked by a transient started there.
+
+    Returns (vvdd, retention current in A, slope in V/s over the last half of the run). The
+    level counts as settled below 1 mV/ms.
+    """
+    analysis = "\n".join(cell_nodesets("", guess) + [f".nodeset v(vvdd)={guess}", ".control", "set wr_singlescale", "set wr_vecnames",
+                                                        f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 100:.4g}",
+                                                        f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)", "quit", ".endc"])
+    ngspice(where, tag, array_deck(where, trim, analysis=analysis))
+    waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"])
+    time, vvdd = waves["vvdd"]
+    ok, slope = rsmeas.settled(time, vvdd, stop / 2, 1.0)
+    current = -(waves["ivddm"][1][-1] + waves["ivhdr"][1][-1])
+    return vvdd[-1], current, slope, ok

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who saw only the
+requirements and the plan, and a second reading of the plan and the specification added
+cases S1 to S6. Every case below was worked by hand in the review. The last column names the
+bench, row, test or recorded run that covers it now. A row of the lock is named by its row
+name, and a row of the project's own configuration (``signoff/retsnap.toml``) likewise.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In a test cycle WD rose a few gate delays after the eight word lines and fell before
+       them, so five cells pulled an unlinked bitline to ground and overwrote the minority cells.
+     - serious
+     - WD rises with PCHB at the rising edge, TMR follows WD through a kit-cell delay, the word
+       lines close first, WD falls once WLREP is below 0.2 V, PCHB falls after WD.
+     - ``function`` bench prints the three edge gaps and the lowest unlinked bitline; rows
+       test_gap_wd_to_wl, test_gap_wl_to_wd, test_gap_wd_to_pchb (0 or more) and
+       detect_spares_nominal at every corner.
+   * - R2
+     - About 128 cells conduct from VVDD into the linked pairs during the pulse, milliamps of
+       DC, and a header sized for wake-up alone sagged VVDD by hundreds of mV.
+     - serious
+     - Header sized for the test current with a 50 mV sag budget and an off-current budget at
+       ff_hot, code 000. RDY is a flag cleared only by PD.
+     - ``function`` bench prints the lowest VVDD of each pulse; row test_vvdd_sag (50 mV).
+       ``retention`` bench prints VVDD at every code.
+   * - R3
+     - VVDD settles over milliseconds at cold corners, so short power-downs measured an
+       unsettled level.
+     - serious
+     - Power-down benches start from a DC operating point at PD = 1 with the stored pattern set
+       by .nodeset, and fail when VVDD moves more than 1 mV/ms at the end.
+     - ``hold``, ``retention`` and ``startup`` benches print the end slope and fail an unsettled
+       level; ``wakeup`` fails a level that moved before release.
+   * - R4
+     - A clamp referred to VDDM passed the supply range into VVDD, which set hold at fs_hot
+       against retention current at ff_hot.
+     - serious
+     - The clamp takes its level from VSS. The retention window is measured first.
+     - ``make window`` (recorded in doc/retention_window.md); ``hold`` bench prints VVDD beside
+       hold_snm_retention at every corner.
+   * - R5
+     - A screen threshold of 65 to 85% of nominal read SNM flags ordinary mismatch cells.
+     - serious
+     - Cell sized for a read SNM sigma of 5% of nominal or less; threshold held 5 points above
+       50% and 5 points below the worst-of-256 fraction.
+     - ``snm`` bench prints the worst-to-nominal fraction (read_snm, 64 samples); ``detect75``
+       shows where the 75% screen stands.
+   * - R6
+     - Q was latched on the SAE edge that resets the sense amplifier.
+     - serious
+     - SAO and SAOB are both high while SAE is low, gated in the sense amplifier, and a NAND2
+       set-reset latch in rs_dio holds Q.
+     - ``access`` bench checks Q a cycle after each read of 0 and 1; ``function`` bench counts
+       any change of Q without a read as an error.
+   * - R7
+     - With a single-ended output one read polarity had no edge to time.
+     - moderate
+     - Time WL to the first of SAO or SAOB, check the side against the data, print a failing
+       value when neither falls.
+     - tests/test_rsmeas.py: SAO falling, SAOB falling, neither, wrong side.
+   * - R8
+     - The wake-up bench could pass on a stale Q.
+     - moderate
+     - A distinct word in each row, Q set to the complement before release, t_wake taken at the
+       first read whose SAE fired and returned the retained word.
+     - ``wakeup`` bench.
+   * - R9
+     - The power bench averaged I(VDD) and I(VDDM) instead of adding them.
+     - moderate
+     - Sum of both over whole cycles after warm-up, pin drivers on their own supply.
+     - tests/test_rsmeas.py: 20 and 40 uA give 60 uA, a partial window is rejected.
+   * - R10
+     - Count figures passed when a run ended early, and the retention figure missed the
+       header's own supply.
+     - moderate
+     - Each count states how many checks it expected and made and fails when they differ. The
+       retention figure is I(VDDM) plus the header's VDD current.
+     - tests/test_rsmeas.py (counted); ``function`` prints checks_expected and checks_made;
+       ``retention`` bench feeds the header's VDD from its own source.
+   * - R11
+     - The CI budget counted one bench, and a planted fault reran the longest one.
+     - moderate
+     - Faults aim at short benches (access, snm); detect75 runs the screen without the march.
+     - CPU time per bench at tt recorded in doc/ci_time.md.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After a long power-down RDY could rise while CLK was high and let a held access open a
+       word line on bitlines that were never precharged.
+     - serious
+     - rs_ctrl synchronises the header's flag with two rising-edge flops cleared by PD, and
+       accepts an access only when the synchronised RDY is set, so a whole precharge phase
+       with PD low comes first.
+     - ``wakeup`` bench releases PD in both clock phases; row wakeup_no_early_wordline.
+   * - S2
+     - No bench compared the bitline split at SAE with the sense amplifier's offset.
+     - serious
+     - The access bench prints the smallest split at SAE over every bit and both polarities.
+     - Row access_bl_split (100 mV). A mismatch bench of the offset itself is not built yet and
+       stands in signoff/pending.
+   * - S3
+     - A fixed ratio pattern attacks only the minority rows, so a weak cell in another row
+       passes the screen.
+     - serious
+     - The sequencer must move the three-row minority over all eight rows of both halves, in
+       both polarities.
+     - Not built yet: the rule stands with the sequencer in signoff/pending.
+   * - S4
+     - A start-up bench that begins at the DC solution cannot show a clamp stuck in a
+       zero-current state.
+     - serious
+     - The power-up half of the bench ramps every supply from 0 V with all nodes discharged and
+       PD high, with no operating point.
+     - ``startup`` bench, row clamp_startup.
+   * - S5
+     - A long write or a test pulse could pull the sense outputs low through the isolation
+       devices and change the held Q.
+     - serious
+     - The latch nodes are gated with SAE before SAO and SAOB, so both are high whenever SAE is
+       low.
+     - ``function`` bench counts any change of Q on a write, test or idle cycle as an error.
+   * - S6
+     - Only codes 000 and 100 were used, so a dead or reversed trim bit went unseen.
+     - moderate
+     - The retention bench prints the settled VVDD at all eight codes, its smallest step and
+       its range.
+     - ``retention`` bench figures vvdd_step_min_mv and vvdd_range_mv.

@@ -1,0 +1,49 @@
+* COLUMN SLICE
+.subckt rs_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCHB WD WDB WEN SAE DIN SAO SAOB VDD VVDD VSS
+
+* CELLS
+xc0 BL BLB WL0 VVDD VSS rs_bitcell
+xc1 BL BLB WL1 VVDD VSS rs_bitcell
+xc2 BL BLB WL2 VVDD VSS rs_bitcell
+xc3 BL BLB WL3 VVDD VSS rs_bitcell
+xc4 BL BLB WL4 VVDD VSS rs_bitcell
+xc5 BL BLB WL5 VVDD VSS rs_bitcell
+xc6 BL BLB WL6 VVDD VSS rs_bitcell
+xc7 BL BLB WL7 VVDD VSS rs_bitcell
+xc8 BL BLB WL8 VVDD VSS rs_bitcell
+xc9 BL BLB WL9 VVDD VSS rs_bitcell
+xc10 BL BLB WL10 VVDD VSS rs_bitcell
+xc11 BL BLB WL11 VVDD VSS rs_bitcell
+xc12 BL BLB WL12 VVDD VSS rs_bitcell
+xc13 BL BLB WL13 VVDD VSS rs_bitcell
+xc14 BL BLB WL14 VVDD VSS rs_bitcell
+xc15 BL BLB WL15 VVDD VSS rs_bitcell
+
+* COLUMN PERIPHERY
+xpre BL BLB PCHB VDD rs_precharge
+xwdsw BL BLB WD WDB VDD VSS rs_wdsw
+xwr BL BLB DIN WEN VDD VSS rs_writedrv
+xsa BL BLB SAE SAO SAOB VDD VSS rs_senseamp
+
+* WIRE LOADS
+* Bitlines run about 70 um of metal over 16 cell pitches and the periphery, at about 0.17 fF/um with the neighbour line.
+CwBL BL VSS 12f
+CwBLB BLB VSS 12f
+* Each word line crosses about 5 um of metal in this slice.
+CwWL0 WL0 VSS 1f
+CwWL1 WL1 VSS 1f
+CwWL2 WL2 VSS 1f
+CwWL3 WL3 VSS 1f
+CwWL4 WL4 VSS 1f
+CwWL5 WL5 VSS 1f
+CwWL6 WL6 VSS 1f
+CwWL7 WL7 VSS 1f
+CwWL8 WL8 VSS 1f
+CwWL9 WL9 VSS 1f
+CwWL10 WL10 VSS 1f
+CwWL11 WL11 VSS 1f
+CwWL12 WL12 VSS 1f
+CwWL13 WL13 VSS 1f
+CwWL14 WL14 VSS 1f
+CwWL15 WL15 VSS 1f
+.ends rs_slice

@@ -1,0 +1,183 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import rsmeas  # noqa: E402
+
+VDD = 1.8
+
+
+def step_curve(trip, gain=2000.0):
+    """An inverter with a sharp trip point, as (input, output)."""
+    x = np.linspace(0, VDD, 1801)
+    return x, VDD / 2 * (1 - np.tanh(gain * (x - trip)))
+
+
+def ramp(t0, t1, v0, v1, stop=20e-9):
+    time = np.array([0.0, t0, t1, stop])
+    return time, np.array([v0, v0, v1, v1])
+
+
+# BUTTERFLY
+
+def test_snm_of_sharp_inverters_is_smaller_lobe():
+    # Lobes of min(0.8, 1.0) = 0.8 and min(1.0, 0.6) = 0.6 V.
+    snm = rsmeas.butterfly_snm(step_curve(0.8), step_curve(0.6))
+    assert snm == pytest.approx(0.6, abs=0.01)
+
+
+def test_snm_picks_the_smaller_lobe_in_either_order():
+    a = rsmeas.butterfly_snm(step_curve(0.8), step_curve(0.6))
+    b = rsmeas.butterfly_snm(step_curve(0.6), step_curve(0.8))
+    assert a == pytest.approx(b, abs=0.005)
+    assert a == pytest.approx(0.6, abs=0.01)
+
+
+def test_snm_of_symmetric_cell_is_half_supply():
+    assert rsmeas.butterfly_snm(step_curve(0.9), step_curve(0.9)) == pytest.approx(0.9, abs=0.01)
+
+
+def test_snm_of_monostable_cell_is_zero():
+    # The second half follows its input, so the curves cross once.
+    x = np.linspace(0, VDD, 181)
+    assert rsmeas.butterfly_snm(step_curve(0.9), (x, 0.5 * x + 0.2)) == 0.0
+
+
+def test_snm_rejects_garbled_curve():
+    x, y = step_curve(0.9)
+    y = y.copy()
+    y[10] = np.nan
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.butterfly_snm((x, y), step_curve(0.9))
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.butterfly_snm((x[:2], y[:2]), step_curve(0.9))
+
+
+# EDGES AND ACCESS
+
+def test_crossing_on_rise_and_fall():
+    time, value = ramp(1e-9, 2e-9, 0, VDD)
+    assert rsmeas.crossing(time, value, 0.9, "rise") == pytest.approx(1.5e-9)
+    assert rsmeas.crossing(time, value, 0.9, "fall") is None
+    time, value = ramp(3e-9, 5e-9, VDD, 0)
+    assert rsmeas.crossing(time, value, 0.45, "fall") == pytest.approx(4.5e-9)
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.crossing(time, value, 0.45, "up")
+
+
+def test_read_access_sao_falls_on_zero():
+    wl = ramp(1e-9, 1.2e-9, 0, VDD)
+    sao = ramp(3.0e-9, 3.2e-9, VDD, 0)
+    saob = ramp(0, 0, VDD, VDD)
+    seconds, bit = rsmeas.read_access(wl, sao, saob, 0, VDD, 0, 20e-9)
+    assert bit == 0
+    assert seconds == pytest.approx(2.0e-9, rel=1e-6)
+
+
+def test_read_access_saob_falls_on_one():
+    wl = ramp(1e-9, 1.2e-9, 0, VDD)
+    sao = ramp(0, 0, VDD, VDD)
+    saob = ramp(5.0e-9, 5.2e-9, VDD, 0)
+    seconds, bit = rsmeas.read_access(wl, sao, saob, 1, VDD, 0, 20e-9)
+    assert (bit, seconds) == (1, pytest.approx(4.0e-9, rel=1e-6))
+
+
+def test_read_access_wrong_side_fails():
+    wl = ramp(1e-9, 1.2e-9, 0, VDD)
+    sao = ramp(3.0e-9, 3.2e-9, VDD, 0)
+    saob = ramp(0, 0, VDD, VDD)
+    assert rsmeas.read_access(wl, sao, saob, 1, VDD, 0, 20e-9) == (None, 0)
+
+
+def test_read_access_neither_side_fails():
+    wl = ramp(1e-9, 1.2e-9, 0, VDD)
+    flat = ramp(0, 0, VDD, VDD)
+    assert rsmeas.read_access(wl, flat, flat, 1, VDD, 0, 20e-9) == (None, None)
+
+
+def test_edge_gap_sign_and_missing_edge():
+    assert rsmeas.edge_gap(1e-9, 1.3e-9) == pytest.approx(0.3e-9)
+    assert rsmeas.edge_gap(1.3e-9, 1e-9) == pytest.approx(-0.3e-9)
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.edge_gap(None, 1e-9)
+
+
+# SEARCH AND COUNTS
+
+def test_bisect_finds_a_falling_target():
+    # SNM-like curve that falls with a smaller bridge: 200 mV * R / (R + 100k).
+    found = rsmeas.bisect(lambda r: 0.2 * r / (r + 1e5), 1e3, 1e9, 0.1)
+    assert found == pytest.approx(1e5, rel=1e-3)
+
+
+def test_bisect_rejects_unbracketed_target():
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.bisect(lambda r: r, 1.0, 2.0, 5.0)
+
+
+def test_bit_errors_and_counts():
+    assert rsmeas.bit_errors(0x5555, 0x5555) == 0
+    assert rsmeas.bit_errors(0x5555, 0xAAAA) == 16
+    assert rsmeas.bit_errors(0xFFFF, 0xFDFF) == 1
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.bit_errors(None, 0)
+    assert rsmeas.counted(0, 34, 34) == 0
+    assert rsmeas.counted(0, 34, 17) == rsmeas.FAIL_COUNT
+
+
+# CURRENT
+
+def test_average_current_adds_supplies():
+    time = np.linspace(0, 1e-6, 1001)
+    i_vdd, i_vddm = np.full_like(time, 20e-6), np.full_like(time, 40e-6)
+    value = rsmeas.average_current(time, [i_vdd, i_vddm], 100e-9, 200e-9, 4)
+    assert value == pytest.approx(60e-6, rel=1e-6)
+
+
+def test_average_current_of_pulses_over_whole_cycles():
+    period = 100e-9
+    time = np.linspace(0, 1e-6, 100001)
+    pulse = np.where((time % period) < 10e-9, 1e-3, 0.0)
+    value = rsmeas.average_current(time, [pulse], period, 300e-9, 5)
+    assert value == pytest.approx(0.1e-3, rel=0.01)
+
+
+def test_average_current_rejects_partial_or_outside_window():
+    time = np.linspace(0, 1e-6, 1001)
+    one = [np.ones_like(time)]
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.average_current(time, one, 100e-9, 0, 2.5)
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.average_current(time, one, 100e-9, 500e-9, 6)
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.average_current(time, [], 100e-9, 0, 2)
+
+
+def test_settled_level():
+    time = np.linspace(0, 2e-3, 201)
+    still = np.full_like(time, 0.7)
+    moving = 0.7 + 5.0 * time
+    assert rsmeas.settled(time, still, 0.5e-3, 1.0)[0]
+    ok, slope = rsmeas.settled(time, moving, 0.5e-3, 1.0)
+    assert not ok and slope == pytest.approx(5.0)
+
+
+# FILES
+
+def test_read_wrdata_and_garbled_file(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("0 0 0 1\n1e-9 1.8 1e-9 0\n")
+    found = rsmeas.read_wrdata(good, ["a", "b"])
+    assert found["b"][1][1] == 0.0
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.read_wrdata(good, ["a"])
+    bad = tmp_path / "bad.dat"
+    bad.write_text("0 x\n")
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.read_wrdata(bad, ["a"])
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.read_wrdata(tmp_path / "none.dat", ["a"])
