@@ -221,11 +221,14 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
                f"tran 5p {macro.stop():.6g} 0 {maximum:.4g}", f"wrdata {tag}.dat " + " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors),
                "quit", ".endc"]
     ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves))
-    return read_single(where.folder / f"{tag}.dat", vectors)
+    return read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
 
 
-def read_single(path, vectors):
-    """A wrdata file written with one time column and the vector names on its first line."""
+def read_single(path, vectors, stop=None):
+    """A wrdata file written with one time column and the vector names on its first line.
+
+    With stop, a run that ended before it is an error, since ngspice can end a transient early
+    without a message."""
     try:
         lines = [line for line in path.read_text().split("\n") if line.strip()]
         table = [list(map(float, line.split())) for line in lines[1:]]
@@ -234,6 +237,8 @@ def read_single(path, vectors):
     if len(table) < 2 or any(len(row) != len(vectors) + 1 for row in table):
         raise rsmeas.MeasureError(f"{path} does not hold {len(vectors)} vectors")
     time = [row[0] for row in table]
+    if stop is not None and time[-1] < stop * (1 - 1e-6):
+        raise rsmeas.MeasureError(f"{path} ends at {time[-1]:.4g} s, before the run's end at {stop:.4g} s")
     return {name: (time, [row[index + 1] for row in table]) for index, name in enumerate(vectors)}
 
 
@@ -294,7 +299,7 @@ def settled_array(where, trim=0b100, tag="settle", guess=0.6, stop=100e-6):
                                                         f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 100:.4g}",
                                                         f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)", "quit", ".endc"])
     ngspice(where, tag, array_deck(where, trim, analysis=analysis))
-    waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"])
+    waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"], stop)
     time, vvdd = waves["vvdd"]
     ok, slope = rsmeas.settled(time, vvdd, stop / 2, 1.0)
     current = -(waves["ivddm"][1][-1] + waves["ivhdr"][1][-1])

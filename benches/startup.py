@@ -13,7 +13,7 @@ def main():
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STOP / 2000:.4g} {STOP:.4g} 0 {STOP / 1000:.4g} uic",
                "wrdata startup.dat v(vvdd)", "quit", ".endc"]
     rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP))
-    time, vvdd = rsbench.read_single(where.folder / "startup.dat", ["vvdd"])["vvdd"]
+    time, vvdd = rsbench.read_single(where.folder / "startup.dat", ["vvdd"], STOP)["vvdd"]
     up_ok, up_slope = rsmeas.settled(time, vvdd, STOP / 4, 1.0)
     powered = vvdd[-1]
 

@@ -1,6 +1,6 @@
 * ROW DECODER
-* wacc and lacc are the bitcell access device, cwl the wire of one word line
-* across the 16 slices. The replica word line copies both.
+* wacc and lacc give the bitcell access device and cwl the wire of one word
+* line across the 16 slices. Only the replica word line uses them.
 .subckt rs_rowdec A0 A1 A2 A3 WLEN TMR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9
 + WL10 WL11 WL12 WL13 WL14 WL15 WLREP VDD VSS
 + wacc=0.7 lacc=0.15 cwl=16f
@@ -46,9 +46,9 @@ xrow14 lo2 hi3 VSS VSS VDD VDD wlb14 sky130_fd_sc_hd__nand2_1
 xrow15 lo3 hi3 VSS VSS VDD VDD wlb15 sky130_fd_sc_hd__nand2_1
 
 * WORD LINE DRIVERS
-* 32 access gates plus wire, about 35 fF. The 3 um PMOS gives a rise under
-* 0.2 ns at ss_cold. The 1.5 um NMOS is kept strong because the word line
-* fall sets the test-cycle closing gap.
+* A row carries 32 access gates and its wire, about 55 fF. The 3 um PMOS
+* gives a 0.27 ns rise (10 to 90%) at ss_cold. The 1.5 um NMOS falls in
+* 0.16 ns there, which keeps the test-cycle closing gap short.
 xmp0 WL0 wlb0 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn0 WL0 wlb0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp1 WL1 wlb1 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -82,23 +82,16 @@ xmn14 WL14 wlb14 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 
 xmp15 WL15 wlb15 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn15 WL15 wlb15 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* REPLICA PREDECODE
-* Same cells and pins as a real row, with the address inputs tied on, so the
-* replica opens whenever WLEN or TMR can open a row and closes with the
-* slower of the two predecode paths.
-xlorep WLEN VDD TMR VSS VSS VDD VDD lorep sky130_fd_sc_hd__a21o_1
+* REPLICA ROW
+* The replica gate holds its low-predecode input high, as a selected row does
+* in a normal access, and opens and closes on the high-predecode path alone.
+* In a test the real rows can close on either input, so the replica is never
+* the earlier one.
 xhirep WLEN VDD VDD TMR VDD VSS VSS VDD VDD hirep sky130_fd_sc_hd__a32o_1
-
-* Three dummy row gates on each replica line match the fanout of four.
-xlofan1 lorep VSS VSS VSS VDD VDD lofan1 sky130_fd_sc_hd__nand2_1
-xlofan2 lorep VSS VSS VSS VDD VDD lofan2 sky130_fd_sc_hd__nand2_1
-xlofan3 lorep VSS VSS VSS VDD VDD lofan3 sky130_fd_sc_hd__nand2_1
 xhifan1 VSS hirep VSS VSS VDD VDD hifan1 sky130_fd_sc_hd__nand2_1
 xhifan2 VSS hirep VSS VSS VDD VDD hifan2 sky130_fd_sc_hd__nand2_1
 xhifan3 VSS hirep VSS VSS VDD VDD hifan3 sky130_fd_sc_hd__nand2_1
-
-* REPLICA ROW
-xrowrep lorep hirep VSS VSS VDD VDD wlbrep sky130_fd_sc_hd__nand2_1
+xrowrep VDD hirep VSS VSS VDD VDD wlbrep sky130_fd_sc_hd__nand2_1
 xmprep WLREP wlbrep VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnrep WLREP wlbrep VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

@@ -1,5 +1,6 @@
 * COLUMN SLICE
-.subckt rs_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCHB WD WDB WEN SAE DIN SAO SAOB VDD VVDD VSS
+.subckt rs_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ PCHB WD WDB WEN SAE DIN SAO SAOB VDD VVDD VSS
 
 * CELLS
 xc0 BL BLB WL0 VVDD VSS rs_bitcell
@@ -19,17 +20,17 @@ xc13 BL BLB WL13 VVDD VSS rs_bitcell
 xc14 BL BLB WL14 VVDD VSS rs_bitcell
 xc15 BL BLB WL15 VVDD VSS rs_bitcell
 
-* COLUMN PERIPHERY
+* COLUMN BLOCKS
 xpre BL BLB PCHB VDD rs_precharge
 xwdsw BL BLB WD WDB VDD VSS rs_wdsw
 xwr BL BLB DIN WEN VDD VSS rs_writedrv
 xsa BL BLB SAE SAO SAOB VDD VSS rs_senseamp
 
 * WIRE LOADS
-* Bitlines run about 70 um of metal over 16 cell pitches and the periphery, at about 0.17 fF/um with the neighbour line.
+* About 70 um of metal per bitline over 16 cells and the column blocks, 0.17 fF/um with the neighbour line.
 CwBL BL VSS 12f
 CwBLB BLB VSS 12f
-* Each word line crosses about 5 um of metal in this slice.
+* About 5 um of word line metal per slice, 0.2 fF/um.
 CwWL0 WL0 VSS 1f
 CwWL1 WL1 VSS 1f
 CwWL2 WL2 VSS 1f
