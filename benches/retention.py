@@ -9,18 +9,23 @@ DEFAULT = 0b100
 
 
 def levels(where):
-    """VVDD from a DC operating point at each of the eight codes, in code order."""
-    control = [".control"]
+    """VVDD from a DC operating point of header and array at each of the eight codes, in code order."""
+    found = []
     for code in range(8):
-        control += [f"alter vs_trim{bit} dc = {where.vdd * (code >> bit & 1)}" for bit in range(3)]
-        control += ["op", f"echo code{code}_v = $&v(vvdd)"]
-    control += ["quit", ".endc"]
-    nodesets = rsbench.cell_nodesets("", 0.6) + [".nodeset v(vvdd)=0.6"]
-    text = rsbench.ngspice(where, "codes", rsbench.array_deck(where, 0, analysis="\n".join(nodesets + control)))
-    found = dict((int(code), float(value)) for code, value in re.findall(r"(?m)^code(\d)_v = (\S+)", text))
-    if sorted(found) != list(range(8)):
-        raise rsmeas.MeasureError("the level of some code was not printed")
-    return [found[code] for code in range(8)]
+        # The operating point of a transient holds each cell's low node by .ic, which a plain
+        # op does not, so the level is read at its first point.
+        analysis = rsbench.power_down_nodesets(where, code, hold_low=True) + [
+            ".control", "tran 1n 2n", "let level = v(vvdd)[0]", "let q = v(xs0.xc0.q)[0]", "let qb = v(xs0.xc0.qb)[0]",
+            "echo level = $&level", "echo split = $&q $&qb", "quit", ".endc"]
+        text = rsbench.ngspice(where, f"code{code}", rsbench.array_deck(where, code, analysis="\n".join(analysis)))
+        level = re.findall(r"(?m)^level = (\S+)$", text)
+        split = re.findall(r"(?m)^split = (\S+) (\S+)$", text)
+        if len(level) != 1 or len(split) != 1:
+            raise rsmeas.MeasureError(f"code {code} printed no level")
+        if abs(float(split[0][0]) - float(split[0][1])) < 0.5 * float(level[0]):
+            raise rsmeas.MeasureError(f"code {code}: the operating point left the cells metastable")
+        found.append(float(level[0]))
+    return found
 
 
 def main():

@@ -249,13 +249,18 @@ def pattern_word(row):
     return (row * 0x1111) ^ 0x5A5A
 
 
-def cell_nodesets(prefix, high, words=pattern_word):
+def cell_nodesets(prefix, high, words=pattern_word, hold_low=False):
+    """The stored pattern as nodesets. With hold_low the low node of each cell is held by .ic
+    through the transient's operating point, which keeps the cells from a metastable point
+    without forcing the high node above the level that VVDD settles to."""
     lines = []
     for row in range(ROWS):
         for bit in range(WIDTH):
             one = words(row) >> bit & 1
             cell = f"{prefix}xs{bit}.xc{row}"
-            lines.append(f".nodeset v({cell}.q)={high if one else 0} v({cell}.qb)={0 if one else high}")
+            high_node, low_node = (f"{cell}.q", f"{cell}.qb") if one else (f"{cell}.qb", f"{cell}.q")
+            lines.append(f".nodeset v({high_node})={high}")
+            lines.append(f".ic v({low_node})=0" if hold_low else f".nodeset v({low_node})=0")
     return lines
 
 
@@ -289,15 +294,46 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None):
     return "\n".join(lines)
 
 
-def settled_array(where, trim=0b100, tag="settle", guess=0.6, stop=100e-6):
+def header_nodes(where, trim):
+    """Node voltages of the header alone at PD = 1, loaded by 1 Gohm in place of the array.
+
+    A DC point of header and array started from nothing falls back to source stepping, which
+    leaves every cell metastable and can land the clamp in its zero-current state, so the
+    header's own point seeds the full one.
+    """
+    lines = [includes(where), "vvddm vddm 0 {vdd}", "vhdr vddh 0 {vdd}", "vpd pd 0 {vdd}"]
+    lines += [f"vtrim{bit} trim{bit} 0 {where.vdd * (trim >> bit & 1)}" for bit in range(3)]
+    lines += ["xhdr vddm vvdd pd trim0 trim1 trim2 rdy vddh 0 rs_header", "rload vvdd 0 1g",
+              f".nodeset v(xhdr.pb)={where.vdd - 0.9:.3g} v(xhdr.nb)=0.45 v(xhdr.ref)=1.3",
+              ".control", "op", "print all", "quit", ".endc"]
+    text = ngspice(where, f"header_{trim}", "\n".join(lines))
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(xhdr\.\w+|vvdd) = (\S+)$", text)}
+    if "vvdd" not in found:
+        raise rsmeas.MeasureError("the header's operating point printed no VVDD")
+    return found
+
+
+def power_down_nodesets(where, trim, prefix="", hold_low=False):
+    """Nodesets of header, VVDD and the stored pattern for a DC point in power-down."""
+    found = header_nodes(where, trim)
+    level = found.pop("vvdd")
+    lines = [".nodeset " + " ".join(f"v({prefix}{name})={value:.5g}" for name, value in found.items())]
+    lines.append(f".nodeset v({prefix}vvdd)={level:.5g}")
+    # The floating bitlines need a start too, or the point falls back to gmin stepping and
+    # leaves the cells metastable.
+    lines += [f".nodeset v({prefix}xs{bit}.bl)={level:.4g} v({prefix}xs{bit}.blb)={level:.4g}" for bit in range(WIDTH)]
+    return lines + cell_nodesets(prefix, round(level, 4), hold_low=hold_low)
+
+
+def settled_array(where, trim=0b100, tag="settle", stop=100e-6):
     """Settled VVDD in power-down from a DC operating point, checked by a transient started there.
 
-    Returns (vvdd, retention current in A, slope in V/s over the last half of the run). The
-    level counts as settled below 1 mV/ms.
+    Returns (vvdd, retention current in A, slope in V/s over the last half of the run, settled).
+    The level counts as settled below 1 mV/ms.
     """
-    analysis = "\n".join(cell_nodesets("", guess) + [f".nodeset v(vvdd)={guess}", ".control", "set wr_singlescale", "set wr_vecnames",
-                                                        f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 100:.4g}",
-                                                        f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)", "quit", ".endc"])
+    analysis = "\n".join(power_down_nodesets(where, trim, hold_low=True) + [
+        ".control", "set wr_singlescale", "set wr_vecnames", f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 100:.4g}",
+        f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)", "quit", ".endc"])
     ngspice(where, tag, array_deck(where, trim, analysis=analysis))
     waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"], stop)
     time, vvdd = waves["vvdd"]

@@ -112,8 +112,10 @@ def butterfly_snm(forward, backward):
         raise MeasureError("the two transfer curves do not overlap")
     grid = np.linspace(low, high, 4001)
     gap = np.interp(grid, c2[order2], x2[order2]) - np.interp(grid, c1[order1], x1[order1])
-    # Curves that meet at a rail meet there exactly, so such an end counts as a crossing.
-    sign = np.sign(np.where(np.abs(gap) < 1e-4, 0.0, gap))
+    # Curves that meet at the rails close their lobes there, but the overlap of the two sweeps
+    # stops a few mV short of the rail, so a gap within 1% of the swing counts as a crossing.
+    tolerance = max(1e-4, 0.01 * (x1.max() - x1.min()))
+    sign = np.sign(np.where(np.abs(gap) < tolerance, 0.0, gap))
     nonzero = np.nonzero(sign)[0]
     changes = [index for index, following in zip(nonzero[:-1], nonzero[1:]) if sign[index] != sign[following]]
     ends = [0] * bool(sign[0] == 0) + [gap.size - 1] * bool(sign[-1] == 0)

@@ -3,14 +3,16 @@
 import rsbench
 import rsmeas
 
-RAMP = 1e-6
-STOP = 200e-6
+# The clamp's reference takes up to 0.35 ms to rise at cold corners.
+RAMP = 10e-6
+STOP = 3e-3
 
 
 def main():
     where = rsbench.corner()
     # Power-up from 0 V with every node discharged: no operating point, so a dead state shows.
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran {STOP / 2000:.4g} {STOP:.4g} 0 {STOP / 1000:.4g} uic",
+    # Trapezoidal steps stall on the clamp's long-channel bias chain during the ramp at fs_hot.
+    control = [".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STOP / 3000:.4g} {STOP:.4g} 0 {STOP / 300:.4g} uic",
                "wrdata startup.dat v(vvdd)", "quit", ".endc"]
     rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP))
     time, vvdd = rsbench.read_single(where.folder / "startup.dat", ["vvdd"], STOP)["vvdd"]

@@ -16,8 +16,10 @@ def one_release(where, phase):
     waves_in = rsbench.pin_waves(macro, initial_pd=1)
     waves_in["PD"] = [(0.0, 1), (release, 0)]
     # The stored words and a Q that holds the complement of the word read after release.
-    macro.extra = rsbench.cell_nodesets("xr.", 0.6) + [".nodeset v(xr.vvdd)=0.6"]
-    macro.extra += [f".nodeset v(q{bit})={0 if word >> bit & 1 else where.vdd}" for bit in range(rsbench.WIDTH)]
+    macro.extra = rsbench.power_down_nodesets(where, macro.trim, prefix="xr.", hold_low=True)
+    for bit in range(rsbench.WIDTH):
+        one = word >> bit & 1
+        macro.extra.append(f".ic v(xr.xio{bit}.qi)={0 if one else where.vdd} v(xr.xio{bit}.qbi)={where.vdd if one else 0}")
     vectors = rsbench.word_nodes() + [f"xr.wl{row}" for row in range(rsbench.ROWS)] + ["xr.sae", "rdy", "xr.vvdd"]
     waves = rsbench.run_macro(where, macro, f"wake_{phase}", vectors, waves=waves_in)
 
@@ -27,6 +29,9 @@ def one_release(where, phase):
     ready = rsmeas.crossing(*waves["rdy"], half, "rise", release)
     early = sum(rsmeas.crossing(*waves[f"xr.wl{row}"], half, "rise", 0, ready if ready else macro.stop()) is not None
                 for row in range(rsbench.ROWS))
+    # A Q that already holds the word at release could pass a read that never happened.
+    if rsbench.read_word(waves, release, where.vdd) in (word, None):
+        return None, early, drift
     for index in range(1, CYCLES):
         start, stop = macro.rise(index), macro.rise(index + 1)
         if start < release or rsmeas.crossing(*waves["xr.sae"], half, "rise", start, stop) is None:

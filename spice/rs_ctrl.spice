@@ -25,11 +25,12 @@ xa2f clock A2 VSS VSS VDD VDD AL2 sky130_fd_sc_hd__dfxtp_1
 xa3f clock A3 VSS VSS VDD VDD AL3 sky130_fd_sc_hd__dfxtp_1
 
 * DELAYED CLOCK
-* Every opening edge is gated by clock_late, 0.75 ns after CLK at tt. That
-* covers clock to Q of the flops and the low predecode, so no row or PCHB
-* edge can follow a flop while it changes.
+* Every opening edge is gated by clock_late, so no row, PCHB or WD edge can
+* follow a flop while it changes. The dlygate4sd3 alone gets faster at
+* ss_cold than at tt while the flops get slower, so the second stage is a
+* clkdlybuf4s50, which slows with the flops.
 xclkd1 clock VSS VSS VDD VDD clock_mid sky130_fd_sc_hd__dlygate4sd3_1
-xclkd2 clock_mid VSS VSS VDD VDD clock_late sky130_fd_sc_hd__dlygate4sd3_1
+xclkd2 clock_mid VSS VSS VDD VDD clock_late sky130_fd_sc_hd__clkdlybuf4s50_1
 
 * ACCESS PHASE
 xacc ce_q clock_late pd_n VSS VSS VDD VDD access sky130_fd_sc_hd__and3_1

@@ -41,6 +41,14 @@ def test_snm_of_symmetric_cell_is_half_supply():
     assert rsmeas.butterfly_snm(step_curve(0.9), step_curve(0.9)) == pytest.approx(0.9, abs=0.01)
 
 
+def test_snm_of_hold_curves_that_stop_short_of_the_rails():
+    # A hold butterfly of a 0.92 V cell: lobes close at the rails, a few mV past the sweeps' overlap.
+    level = 0.92
+    x = np.linspace(0, level, 361)
+    y = level / 2 * (1 - np.tanh(60 * (x - 0.37)))
+    assert rsmeas.butterfly_snm((x, y), (x, y)) == pytest.approx(0.37, abs=0.03)
+
+
 def test_snm_of_monostable_cell_is_zero():
     # The second half follows its input, so the curves cross once.
     x = np.linspace(0, VDD, 181)

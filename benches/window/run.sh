@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Retention window of rs_bitcell and rs_header. Writes doc/retention_window.md.
 set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
@@ -18,53 +17,18 @@ printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
 
 # BUTTERFLY SNM
 # Columns: sweep fraction, qb of the cell with q forced, q of the cell with qb forced.
-# The curves are rotated by 45 degrees, the larger diagonal gap of each lobe gives its square,
-# and the smaller lobe is the SNM in mV.
+# The margin comes from the project's measurement code, whose tests live in tests/.
 snm() {
-  awk -v vv="$1" '
-    NR > 1 { n++; xa[n] = $1*vv; ya[n] = $2; xb[n] = $3; yb[n] = $1*vv }
-    function at(u, us, ws, m,   i) {
-      for (i = 1; i < m; i++)
-        if ((us[i]-u)*(us[i+1]-u) <= 0)
-          return (us[i+1] == us[i]) ? ws[i] : ws[i] + (ws[i+1]-ws[i])*(u-us[i])/(us[i+1]-us[i])
-      return "none"
-    }
-    END {
-      if (n < 10) { print "nan"; exit }
-      r = sqrt(2)
-      for (i = 1; i <= n; i++) {
-        ua[i] = (xa[i]-ya[i])/r; wa[i] = (xa[i]+ya[i])/r
-        ub[i] = (xb[i]-yb[i])/r; wb[i] = (xb[i]+yb[i])/r
-      }
-      upper = 0; lower = 0
-      for (k = 0; k <= 4000; k++) {
-        u = -vv/r + 2*vv/r*k/4000
-        a = at(u, ua, wa, n); b = at(u, ub, wb, n)
-        if (a == "none" || b == "none") continue
-        d = (a-b)/r
-        if (d > upper) upper = d
-        if (-d > lower) lower = -d
-      }
-      printf "%.1f\n", 1000*((upper < lower) ? upper : lower)
-    }' "$2"
+  python3 - "$1" "$2" "$root/benches" <<'PY'
+import sys
+import numpy as np
+sys.path.insert(0, sys.argv[3])
+import rsmeas
+level, table = float(sys.argv[1]), np.loadtxt(sys.argv[2], skiprows=1, ndmin=2)
+forced = table[:, 0] * level
+print(f"{1000 * rsmeas.butterfly_snm((forced, table[:, 1]), (forced, table[:, 2])):.1f}")
+PY
 }
-
-# Ideal step inverters give square lobes of known size. The trips are given in both orders
-# so that a swapped lobe or a maximum taken for a minimum shows.
-check_snm() {
-  local trip_a=$1 trip_b=$2 expect=$3 got
-  awk -v ta="$trip_a" -v tb="$trip_b" 'BEGIN {
-    print "frac qb q"
-    for (i = 0; i <= 500; i++) { f = i/500; printf "%g %g %g\n", f, (f < ta) ? 1 : 0, (f < tb) ? 1 : 0 }
-  }' > snm_check.dat
-  got=$(snm 1.0 snm_check.dat)
-  awk -v g="$got" -v e="$expect" 'BEGIN { exit !(g > e-5 && g < e+5) }' || {
-    echo "snm check failed: trips $trip_a $trip_b gave $got mV, expected $expect" >&2; exit 1; }
-}
-check_snm 0.5 0.5 500
-check_snm 0.3 0.5 300
-check_snm 0.5 0.3 300
-check_snm 0.6 0.45 400
 
 # RUNS
 # Two runs at a time, one thread each.
