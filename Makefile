@@ -5,7 +5,7 @@ PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS      := rs_bitcell rs_precharge rs_wdsw rs_writedrv rs_senseamp rs_header
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
-CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
 .PHONY: all netlists sim test signoff clean

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the
 requirements and the plan, and a second reading of the plan and the specification added
-cases S1 to S6. Every case below was worked by hand in the review. The last column names the
+cases S1 to S6. Each of S1 to S6 held for the plan as written. Every case below was worked by hand in the review. The last column names the
 bench, row, test or recorded run that covers it now. A row of the lock is named by its row
 name, and a row of the project's own configuration (``signoff/retsnap.toml``) likewise.
 
@@ -34,8 +34,8 @@ Findings of the first review
      - serious
      - Header sized for the test current with a 50 mV sag budget and an off-current budget at
        ff_hot, code 000. RDY is a flag cleared only by PD.
-     - ``function`` bench prints the lowest VVDD of each pulse; row test_vvdd_sag (50 mV).
-       ``retention`` bench prints VVDD at every code.
+     - ``function`` bench prints the lowest VVDD of each pulse; row test_vvdd_sag (50 mV),
+       7.6 to 15.4 mV on the schematic. ``retention`` bench prints VVDD at every code.
    * - R3
      - VVDD settles over milliseconds at cold corners, so short power-downs measured an
        unsettled level.
@@ -135,7 +135,9 @@ Cases of the second reading
      - serious
      - The power-up half of the bench ramps every supply from 0 V with all nodes discharged and
        PD high, with no operating point.
-     - ``startup`` bench, row clamp_startup.
+     - ``startup`` bench, row clamp_startup. The ramp shows a real fault: at ff_hot and
+       fs_hot the clamp powers up at a lower level than on entry (113 and 89 mV), which stands
+       in signoff/pending.
    * - S5
      - A long write or a test pulse could pull the sense outputs low through the isolation
        devices and change the held Q.
@@ -148,4 +150,6 @@ Cases of the second reading
      - moderate
      - The retention bench prints the settled VVDD at all eight codes, its smallest step and
        its range.
-     - ``retention`` bench figures vvdd_step_min_mv and vvdd_range_mv.
+     - ``retention`` bench; rows retention_trim_step (15 mV) and retention_trim_range
+       (150 mV). The schematic gave steps of 19.7 mV or more and ranges of 158 mV or more at
+       every corner.

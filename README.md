@@ -35,7 +35,31 @@ built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim signoff/retsnap.toml BENCH --corner C` on the schematic netlists
+(xschem leaf cells, SPICE levels above, estimated wire loads), run on 2026-12-22. No layout
+is drawn yet, so nothing here is extracted. The CI run of the same commit reruns every bench
+at every corner and its verdict is the one that counts.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| function errors (march and screens) | 0 | 0 | 0 | 1 | 95 | 1 |
+| bridged cell flips at 5/3 | 1 or more | 1 | 1 | 0 | 1 | 0 |
+| bridged cell flips at 3/5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| nominal cells flipped at 5/3 | 0 | 0 | 0 | 0 | 47 | 0 |
+| access, WL to SAO or SAOB (ns) | 5 | 1.25 | 2.13 | 0.75 | 1.84 | 1.53 |
+| read SNM, worst of 64 x 4 cells (mV) | 60 | 345 | | | | |
+| hold SNM at code 100 (mV) | 120 | 400 | 447 | 245 | 337 | 203 |
+| VVDD at code 100 (V) | | 0.928 | 1.024 | 0.665 | 0.922 | 0.697 |
+| retention current, code 100 (nA) | 1000 (300 stretch) at ff_hot | 28.7 | 22.0 | 162.6 | 21.0 | 361.8 |
+| clamp start-up split (mV) | 20 | 0.006 | 0.009 | 113 | 0.064 | 89 |
+| wake-up to first correct read (ns) | 300 | 68.4 | 70.4 | 67.5 | 70.0 | 69.1 |
+| supply current, 10 MHz R/W (uA) | 50 at tt | 36.8 | | | | |
+
+The function bench at tt took 18 minutes of CPU. The screen meets its rows at tt and ss_cold
+only, and the clamp starts up in the wrong state at the hot corners; both stand in
+`signoff/pending` with their figures. The hold SNM at sf_cold comes from the butterfly
+recomputed with the current measurement code on that run's curves. The retention window
+sweep is in doc/retention_window.md (`make window`).
 
 ## Setting up
 
