@@ -217,8 +217,11 @@ def read_word(waves, when, vdd):
 def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, options=""):
     """Transient of the whole macro; returns {vector: (t, v)} read from wrdata."""
     maximum = step or macro.period / 40
+    wanted = " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors)
+    # Only the measured vectors are kept: the whole macro's every node over a long run takes
+    # gigabytes, and several such runs at once were killed for memory.
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"option {options}" if options else "",
-               f"tran 5p {macro.stop():.6g} 0 {maximum:.4g}", f"wrdata {tag}.dat " + " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors),
+               f"save {wanted}", f"tran 5p {macro.stop():.6g} 0 {maximum:.4g}", f"wrdata {tag}.dat {wanted}",
                "quit", ".endc"]
     ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves))
     return read_single(where.folder / f"{tag}.dat", vectors, macro.stop())

@@ -46,14 +46,14 @@ at every corner and its verdict is the one that counts.
 | bridged cell flips at 5/3 | 1 or more | 1 | 1 | 0 | 1 | 0 |
 | bridged cell flips at 3/5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | nominal cells flipped at 5/3 | 0 | 0 | 0 | 0 | 47 | 0 |
-| access, WL to SAO or SAOB (ns) | 5 | 1.25 | 2.13 | 0.75 | 1.84 | 1.53 |
+| access, WL to SAO or SAOB (ns) | 5 | 1.24 | 2.13 | 0.75 | 1.84 | 1.53 |
 | read SNM, worst of 64 x 4 cells (mV) | 60 | 345 | | | | |
 | hold SNM at code 100 (mV) | 120 | 400 | 447 | 245 | 337 | 203 |
 | VVDD at code 100 (V) | | 0.928 | 1.024 | 0.665 | 0.922 | 0.697 |
 | retention current, code 100 (nA) | 1000 (300 stretch) at ff_hot | 28.7 | 22.0 | 162.6 | 21.0 | 361.8 |
-| clamp start-up split (mV) | 20 | 0.006 | 0.009 | 113 | 0.064 | 89 |
+| clamp start-up split (mV) | 20 | 0.006 (ramp did not converge in the CI run) | 0.009 | 113 | 0.064 | 89 |
 | wake-up to first correct read (ns) | 300 | 68.4 | 70.4 | 67.5 | 70.0 | 69.1 |
-| supply current, 10 MHz R/W (uA) | 50 at tt | 36.8 | | | | |
+| supply current, 10 MHz R/W (uA) | 50 at tt | 38.3 | | | | |
 
 The function bench at tt took 18 minutes of CPU. The screen meets its rows at tt and ss_cold
 only, and the clamp starts up in the wrong state at the hot corners; both stand in

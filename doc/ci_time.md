@@ -18,5 +18,11 @@ first and last file times of their run folders, so they include the bench's own 
 
 Total CPU is about 235 minutes, so 29 minutes over 8 cores, and with the longest run (the
 function bench, about 20 minutes) the sum is about 50 minutes against the 30-minute aim. The
-function bench is the first to shorten. This stands in signoff/pending as ci_time. The wall
-time of the whole CI run is recorded below once it has finished.
+function bench is the first to shorten. This stands in signoff/pending as ci_time. 
+
+## Whole run
+
+The clean-clone CI run of 2026-12-22 took 1645 s (27 minutes) in its spec check and 216 s in
+its faults check, but its function and detect75 runs were killed for memory (see
+doc/failures/ci-whole-macro-memory.md), so a whole run with those benches finishing will take
+longer, near the 50 minutes estimated above.
