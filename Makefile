@@ -8,7 +8,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all netlists sim test signoff window stepcheck clean
 
 all: netlists
 
@@ -39,6 +39,9 @@ signoff: netlists
 # RECORDED RUNS, TOO LONG FOR CI
 window: netlists
 	bash benches/window/run.sh
+
+stepcheck: netlists
+	bash benches/stepcheck/run.sh
 
 clean:
 	rm -rf build

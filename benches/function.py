@@ -13,6 +13,8 @@ from rsbench import Cycle
 BRIDGE_ROW, BRIDGE_BIT = 6, 9
 HALF = range(8)
 WAKE_CYCLES = 4
+# Clock-high time of a test cycle, the least that the datasheet states.
+TEST_HIGH = 40e-9
 
 
 # BRIDGE SEARCH
@@ -41,11 +43,14 @@ def checkerboard(inverse):
 
 
 def march():
-    cycles = []
-    for inverse in (0, 1):
-        pattern = checkerboard(inverse)
-        cycles += [Cycle(ce=1, we=1, addr=row, data=word) for row, word in pattern.items()]
-        cycles += [Cycle(ce=1, addr=row) for row in pattern]
+    """Checkerboard written, then read in row order, so each read follows a read of the opposite
+    word. The inverse is then written and read back row by row from the top, so each read also
+    follows a write, and Q changes on every read."""
+    pattern = checkerboard(0)
+    cycles = [Cycle(ce=1, we=1, addr=row, data=word) for row, word in pattern.items()]
+    cycles += [Cycle(ce=1, addr=row) for row in pattern]
+    for row, word in sorted(checkerboard(1).items(), reverse=True):
+        cycles += [Cycle(ce=1, we=1, addr=row, data=word), Cycle(ce=1, addr=row)]
     return cycles
 
 
@@ -53,11 +58,23 @@ def ratio(zeros):
     return {row: 0x0000 if row < zeros else 0xFFFF for row in HALF}
 
 
+def readback_order(pattern):
+    """Rows of 0 and of 1 taken in turn, so Q changes on most readback reads."""
+    zeros = [row for row, word in pattern.items() if word == 0]
+    ones = [row for row, word in pattern.items() if word != 0]
+    order = []
+    while zeros or ones:
+        for group in (ones, zeros):
+            if group:
+                order.append(group.pop(0))
+    return order
+
+
 def screen(zeros):
     pattern = ratio(zeros)
     cycles = [Cycle(ce=1, we=1, addr=row, data=word) for row, word in pattern.items()]
-    cycles.append(Cycle(ce=1, tm=1, addr=0))
-    cycles += [Cycle(ce=1, addr=row) for row in HALF]
+    cycles.append(Cycle(ce=1, tm=1, addr=0, high=TEST_HIGH))
+    cycles += [Cycle(ce=1, addr=row) for row in readback_order(pattern)]
     return cycles
 
 
@@ -166,7 +183,7 @@ def main():
     macro = rsbench.Macro(cycles=body)
     macro.extra = [f"rbridge xr.xs{BRIDGE_BIT}.xc{BRIDGE_ROW}.q xr.xs{BRIDGE_BIT}.xc{BRIDGE_ROW}.qb {resistance:.6g}"]
     vectors = rsbench.word_nodes() + [f"xr.wl{row}" for row in HALF] + [
-        "xr.wd", "xr.pchb", "xr.vvdd", "rdy"] + [f"xr.xs{bit}.{line}" for bit in (0, BRIDGE_BIT) for line in ("bl", "blb")]
+        "xr.wd", "xr.pchb", "xr.vvdd", "rdy", "tok"] + [f"xr.xs{bit}.{line}" for bit in (0, BRIDGE_BIT) for line in ("bl", "blb")]
     waves = rsbench.run_macro(where, macro, "macro", vectors)
 
     tally = Tally()
@@ -177,7 +194,15 @@ def main():
     complete = tally.made == tally.expected
     bridged_53, nominal_53 = counts.get(5) or (0, rsmeas.FAIL_COUNT)
     bridged_35, nominal_35 = counts.get(3) or (rsmeas.FAIL_COUNT, rsmeas.FAIL_COUNT)
-    errors = tally.errors + (bridged_53 < 1) + (bridged_35 > 0) + nominal_53 + nominal_35
+    # TOK must be set at the end of every test cycle, or the screen did not freeze in time.
+    missing_tok = 0
+    for index in tests.values():
+        tally.expected += 1
+        level = rsmeas.level_at(*waves["tok"], macro.rise(index + 1) - 0.05 * macro.period)
+        if level < 0.2 * where.vdd or level > 0.8 * where.vdd:
+            tally.made += 1
+        missing_tok += level < 0.8 * where.vdd
+    errors = tally.errors + (bridged_53 < 1) + (bridged_35 > 0) + nominal_53 + nominal_35 + missing_tok
 
     gaps, unlinked, vvdd = [], [], []
     for zeros, index in tests.items():
@@ -190,6 +215,7 @@ def main():
         vvdd.append(found[2])
         rsbench.figure(f"vvdd_min_{zeros}{8 - zeros}_v", found[2])
 
+    rsbench.figure("tok_missing", missing_tok)
     rsbench.figure("checks_expected", tally.expected)
     rsbench.figure("checks_made", tally.made)
     # An incomplete run fails every count: a flag count then reads 0, the others a large number.

@@ -14,6 +14,23 @@ SPICE = ["rs_slice", "rs_rowdec", "rs_ctrl", "rs_dio", "retsnap"]
 EDGE = 100e-12
 WIDTH = 16
 ROWS = 16
+DECISION_STEP = 20e-12
+# Where SAE rises after the clock's rising edge, from the access bench on the schematic. The
+# read's step bound covers 0.6 ns before to 0.9 ns after it, and every run checks that SAE
+# rose inside; another corner gets the whole span of the five.
+SAE_DELAY = {"tt": 2.95e-9, "ss_cold": 4.35e-9, "ff_hot": 2.29e-9, "sf_cold": 4.24e-9, "fs_hot": 3.56e-9}
+SAE_BEFORE, SAE_AFTER = 0.6e-9, 0.9e-9
+
+
+def step_scale():
+    """Scale of every step bound, below 1 to check that a result holds with a finer step."""
+    try:
+        scale = float(os.environ.get("RETSNAP_STEP", "1"))
+    except ValueError:
+        sys.exit("RETSNAP_STEP must be a number")
+    if not 0 < scale <= 1:
+        sys.exit("RETSNAP_STEP must lie in (0, 1]")
+    return scale
 
 
 # CORNER AND RUN FOLDER
@@ -122,6 +139,7 @@ class Cycle:
     addr: int = 0
     data: int = 0
     pd: int = 0
+    high: float = None                      # clock-high time of this cycle, s; None for the macro's share
 
 
 @dataclass
@@ -135,13 +153,51 @@ class Macro:
     high: float = 0.5                       # clock high share
 
     def rise(self, index):
-        return self.start + index * self.period
+        """Rising edge of cycle index. A cycle with a long clock-high time stretches to fit it."""
+        when = self.start
+        for cycle in self.cycles[:index]:
+            when += self.length(cycle)
+        return when
+
+    def length(self, cycle):
+        if cycle.high is None:
+            return self.period
+        return max(self.period, cycle.high + (1 - self.high) * self.period)
 
     def fall(self, index):
-        return self.rise(index) + self.high * self.period
+        cycle = self.cycles[index] if index < len(self.cycles) else Cycle()
+        return self.rise(index) + (self.high * self.period if cycle.high is None else cycle.high)
+
+    def decisions(self, read_window):
+        """Windows where a sense latch or a cell decides: the reads and the test pulses."""
+        windows = []
+        for index, cycle in enumerate(self.cycles):
+            if cycle.ce and cycle.tm:
+                windows.append((self.rise(index), self.fall(index) + 1e-9))
+            elif cycle.ce and not cycle.we:
+                windows.append((self.rise(index) + read_window[0], self.rise(index) + read_window[1]))
+        return windows
 
     def stop(self):
         return self.rise(len(self.cycles)) + 0.2 * self.period
+
+
+def read_window(corner_name):
+    """Span after the rising edge where a read's latch decides, at one corner."""
+    delays = [SAE_DELAY[corner_name]] if corner_name in SAE_DELAY else list(SAE_DELAY.values())
+    return min(delays) - SAE_BEFORE, max(delays) + SAE_AFTER
+
+
+def check_bounded(macro, window, sae, vdd):
+    """Every SAE rise of a read must fall inside the read's step-bounded window."""
+    for index, cycle in enumerate(macro.cycles):
+        if not cycle.ce or cycle.we or cycle.tm:
+            continue
+        rise = macro.rise(index)
+        when = rsmeas.crossing(*sae, vdd / 2, "rise", rise, macro.fall(index))
+        if when is not None and not rise + window[0] < when < rise + window[1]:
+            raise rsmeas.MeasureError(f"SAE rose {1e9 * (when - rise):.3g} ns after the edge of cycle {index}, "
+                                      f"outside the step-bounded window of {1e9 * window[0]:.3g} to {1e9 * window[1]:.3g} ns")
 
 
 def _pwl(points, vdd):
@@ -152,6 +208,22 @@ def _pwl(points, vdd):
             words += [f"{when:.6g}", f"{last * vdd:.4g}", f"{when + EDGE:.6g}", f"{level * vdd:.4g}"]
             last = level
     return "pwl(" + " ".join(words) + ")"
+
+
+def breakpoints(windows, step):
+    """A source whose corners fall every step inside each window, which bounds the transient's
+    step there while leaving it free elsewhere."""
+    times = []
+    for start, stop in sorted(windows):
+        count = int((stop - start) / step + 1e-6) + 1
+        times += [start + index * step for index in range(count) if not times or start + index * step > times[-1]]
+    if not times:
+        return []
+    points = [f"{when:.6g} {1e-3 * (index % 2):g}" for index, when in enumerate(times)]
+    lines = ["* STEP BOUND", "vbreak nbreak 0 pwl(0 0"]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    lines[-1] += ")"
+    return lines + ["rbreak nbreak 0 1g"]
 
 
 def pin_waves(macro, initial_pd=0):
@@ -175,11 +247,11 @@ def pin_waves(macro, initial_pd=0):
     return waves
 
 
-def macro_deck(where, macro, analysis, initial_pd=0, waves=None):
+def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
     """The whole macro with every digital pin through a buf_2, supplies through 1 ohm, Q loaded."""
     waves = waves or pin_waves(macro, initial_pd)
     pins = ["CLK", "CE", "WE", "TM"] + [f"A{b}" for b in range(4)] + [f"D{b}" for b in range(WIDTH)]
-    pins += [f"Q{b}" for b in range(WIDTH)] + ["PD", "TRIM0", "TRIM1", "TRIM2", "RDY"]
+    pins += [f"Q{b}" for b in range(WIDTH)] + ["PD", "TRIM0", "TRIM1", "TRIM2", "RDY", "TOK"]
     # KLU halves the run time of the whole macro against the default sparse solver.
     lines = [includes(where, SPICE), ".option klu"]
     lines += ["* SUPPLIES", "vvdd vdd_src 0 {vdd}", "rvdd vdd_src vdd 1", "vvddm vddm_src 0 {vdd}", "rvddm vddm_src vddm 1",
@@ -191,10 +263,11 @@ def macro_deck(where, macro, analysis, initial_pd=0, waves=None):
     lines.append("* OUTPUT LOADS")
     for bit in range(WIDTH):
         lines += [f"xl_q{bit} q{bit} 0 0 vdrv vdrv ql{bit} sky130_fd_sc_hd__buf_2", f"cl_q{bit} q{bit} 0 10f"]
-    lines += ["xl_rdy rdy 0 0 vdrv vdrv rdyl sky130_fd_sc_hd__buf_2"]
+    lines += ["xl_rdy rdy 0 0 vdrv vdrv rdyl sky130_fd_sc_hd__buf_2", "xl_tok tok 0 0 vdrv vdrv tokl sky130_fd_sc_hd__buf_2"]
     lines.append("* MACRO")
     lines.append("xr vdd vddm 0 " + " ".join(pin.lower() for pin in pins) + " retsnap")
     lines += macro.extra
+    lines += breakpoints(macro.decisions(window or read_window(where.name)), DECISION_STEP * step_scale())
     lines += [analysis]
     return "\n".join(lines)
 
@@ -216,15 +289,20 @@ def read_word(waves, when, vdd):
 
 def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, options=""):
     """Transient of the whole macro; returns {vector: (t, v)} read from wrdata."""
-    maximum = step or macro.period / 40
+    scale = step_scale()
+    maximum = (step or macro.period / 40) * scale
+    window = read_window(where.name)
+    vectors = list(vectors) + (["xr.sae"] if "xr.sae" not in vectors else [])
     wanted = " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors)
     # Only the measured vectors are kept: the whole macro's every node over a long run takes
     # gigabytes, and several such runs at once were killed for memory.
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"option {options}" if options else "",
                f"save {wanted}", f"tran 5p {macro.stop():.6g} 0 {maximum:.4g}", f"wrdata {tag}.dat {wanted}",
                "quit", ".endc"]
-    ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves))
-    return read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
+    ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves, window))
+    found = read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
+    check_bounded(macro, window, found["xr.sae"], where.vdd)
+    return found
 
 
 def read_single(path, vectors, stop=None):

@@ -153,3 +153,65 @@ Cases of the second reading
      - ``retention`` bench; rows retention_trim_step (15 mV) and retention_trim_range
        (150 mV). The schematic gave steps of 19.7 mV or more and ranges of 158 mV or more at
        every corner.
+
+Findings on the weak-detect reference
+-------------------------------------
+
+The follower-set test level of the first macro met the screen at tt and ss_cold only, so the
+level is now referenced to a replica column (rs_wdref) and the holders take their strength
+from the shared line WDG. One review of the whole design with that change in it gave W1 to
+W6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - When the bridged cell of column 9 flips, its column turns from 5/3 to 6/2, the split
+       roughly doubles and the column's nominal minority cells (rows 5 and 7) can follow at
+       sf_cold, while a split made small to stop this lets the bridged cell flip at 3/5.
+     - serious
+     - Holders and link sized so that the flagged column's nominal minority cells keep their
+       data and the half-SNM cell holds at 3/5.
+     - ``screen`` bench prints the step in level and split when the bridged cell flips and
+       the column's nominal flips; rows detect_spares_nominal and detect_passes_bridged
+       on the whole macro at every corner.
+   * - W2
+     - A replica on VDD misses the array's VVDD sag, about 20 mV of flip level for 50 mV of
+       sag, which at sf_cold moves the frozen level above the half-SNM edge.
+     - serious
+     - Replica cells on VVDD, and the screen bench draws the whole test current through the
+       header.
+     - ``screen`` bench, row replica_gap_mv (2 mV).
+   * - W3
+     - A replica column scaled by 2 on unscaled holders freezes with the array about 34 mV
+       above the replica's flip level.
+     - serious
+     - Cells, link and holders of the replica column scaled by the same factor.
+     - ``screen`` bench, row replica_gap_mv (2 mV).
+   * - W4
+     - A level budget of 25 to 75% of the window allowed a threshold of 86% of nominal read
+       SNM, above a good die's weakest cell, and a replica sigma of 5 mV put 8% of dies
+       outside the band at sf_cold.
+     - serious
+     - Frozen level at 40 to 90% of the window with 3 sigma of replica mismatch, aim 60%;
+       replica sigma 2 mV or less.
+     - ``screen`` bench, row level_position_pct (40 to 90%); the replica's mismatch samples.
+   * - W5
+     - A pulse ended by CLK before the level froze passes a die silently.
+     - serious
+     - The pulse ends a fixed flip time after FROZEN or at CLK's fall, and TOK reports
+       whether the level froze.
+     - ``screen`` bench, rows tok (1) and tok_short (0); ``function`` bench counts a missing
+       TOK after a test cycle as an error.
+   * - W6
+     - Half the array's test current flows along a narrow bitline and drops about 16 mV to
+       the far rows, which Magic does not extract.
+     - moderate
+     - Bitlines drawn wide enough for a 2 mV drop, estimated from the drawn width and length.
+     - Not drawn yet: the slice layout stands in signoff/pending.

@@ -49,3 +49,62 @@ def test_pin_waves_set_up_before_the_edge():
 
 def test_pattern_words_are_distinct():
     assert len({rsbench.pattern_word(row) for row in range(16)}) == 16
+
+
+def test_breakpoints_every_step_inside_windows_only():
+    lines = rsbench.breakpoints([(1e-9, 1.1e-9), (5e-9, 5.04e-9)], 20e-12)
+    words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("vbreak nbreak 0 pwl(", "").rstrip(")").split()
+    times = [float(word) for word in words[0::2]]
+    assert times[0] == 0.0
+    inside = times[1:]
+    assert inside == pytest.approx([1e-9, 1.02e-9, 1.04e-9, 1.06e-9, 1.08e-9, 1.1e-9, 5e-9, 5.02e-9, 5.04e-9])
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert rsbench.breakpoints([], 20e-12) == []
+
+
+def test_breakpoints_merge_overlapping_windows():
+    lines = rsbench.breakpoints([(1e-9, 1.06e-9), (1.03e-9, 1.08e-9)], 20e-12)
+    words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("vbreak nbreak 0 pwl(", "").rstrip(")").split()
+    times = [float(word) for word in words[0::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_long_test_cycle_stretches_the_clock():
+    cycles = [rsbench.Cycle(ce=1, addr=1), rsbench.Cycle(ce=1, tm=1, high=40e-9), rsbench.Cycle(ce=1, addr=2)]
+    macro = rsbench.Macro(cycles=cycles)
+    assert macro.fall(0) - macro.rise(0) == pytest.approx(10e-9)
+    assert macro.fall(1) - macro.rise(1) == pytest.approx(40e-9)
+    assert macro.rise(2) - macro.rise(1) == pytest.approx(50e-9)
+    assert macro.rise(1) - macro.rise(0) == pytest.approx(20e-9)
+    reads, test, later = macro.decisions((2e-9, 3.5e-9))
+    assert reads == pytest.approx((macro.rise(0) + 2e-9, macro.rise(0) + 3.5e-9))
+    assert later == pytest.approx((macro.rise(2) + 2e-9, macro.rise(2) + 3.5e-9))
+    assert test == pytest.approx((macro.rise(1), macro.fall(1) + 1e-9))
+    clock = rsbench.pin_waves(macro)["CLK"]
+    assert clock[3:5] == [(macro.rise(1), 1), (macro.fall(1), 0)]
+
+
+def test_writes_need_no_step_bound():
+    macro = rsbench.Macro(cycles=[rsbench.Cycle(ce=1, we=1, addr=1), rsbench.Cycle()])
+    assert macro.decisions((2e-9, 3.5e-9)) == []
+
+
+def test_read_window_per_corner_and_unknown_corner():
+    low, high = rsbench.read_window("tt")
+    assert low < rsbench.SAE_DELAY["tt"] < high
+    assert high - low == pytest.approx(rsbench.SAE_BEFORE + rsbench.SAE_AFTER)
+    low, high = rsbench.read_window("nocorner")
+    assert all(low < delay < high for delay in rsbench.SAE_DELAY.values())
+
+
+def test_sae_outside_the_bounded_window_fails():
+    macro = rsbench.Macro(cycles=[rsbench.Cycle(ce=1, addr=1), rsbench.Cycle(ce=1, we=1, addr=2)])
+    rise = macro.rise(0)
+
+    def sae(delay):
+        return [0.0, rise + delay, rise + delay + 50e-12, macro.stop()], [0.0, 0.0, VDD, VDD]
+
+    rsbench.check_bounded(macro, (2e-9, 3.5e-9), sae(2.5e-9), VDD)
+    for delay in (1.5e-9, 4e-9):
+        with pytest.raises(rsmeas.MeasureError):
+            rsbench.check_bounded(macro, (2e-9, 3.5e-9), sae(delay), VDD)

@@ -1,0 +1,15 @@
+# Sense latch resolved the wrong way under a long time step
+
+A March C- (van de Goor) sequence run on the whole macro at sf_cold read row 12 (0xFFFF)
+right after row 11 (0x0000) and returned 0x0000. The cell had kept its data and the bitlines
+had split the right way (BL 1.59 V, BLB 0 V, latch inputs 1.59 and 0.90 V), yet the latch
+resolved the other way. The whole-macro benches ran with a largest step of 0.5 ns, a fortieth
+of the period, while the latch decides in about 0.1 ns. A step several times the latch's time
+constant lets the integration of a regenerative node change sign. With a 20 ps largest step
+the same read was correct.
+
+The macro benches now place a source whose corners fall every 20 ps over each read's decision
+window (0.6 ns before to 0.9 ns after SAE rises, at the corner's SAE delay) and over the whole
+of every test pulse, which bounds the step there and leaves it free elsewhere. Each run checks
+that every SAE rise fell inside its window and fails otherwise. `make stepcheck` reruns the
+macro benches at sf_cold and ss_cold with every bound halved.
