@@ -16,10 +16,10 @@ WIDTH = 16
 ROWS = 16
 DECISION_STEP = 20e-12
 # Where SAE rises after the clock's rising edge, from the access bench on the schematic. The
-# read's step bound covers 0.6 ns before to 0.9 ns after it, and every run checks that SAE
+# read's step bound covers 0.3 ns before to 0.5 ns after it, and every run checks that SAE
 # rose inside; another corner gets the whole span of the five.
 SAE_DELAY = {"tt": 2.95e-9, "ss_cold": 4.35e-9, "ff_hot": 2.29e-9, "sf_cold": 4.24e-9, "fs_hot": 3.56e-9}
-SAE_BEFORE, SAE_AFTER = 0.6e-9, 0.9e-9
+SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 
 
 def step_scale():

@@ -9,7 +9,7 @@ constant lets the integration of a regenerative node change sign. With a 20 ps l
 the same read was correct.
 
 The macro benches now place a source whose corners fall every 20 ps over each read's decision
-window (0.6 ns before to 0.9 ns after SAE rises, at the corner's SAE delay) and over the whole
+window (0.3 ns before to 0.5 ns after SAE rises, at the corner's SAE delay) and over the whole
 of every test pulse, which bounds the step there and leaves it free elsewhere. Each run checks
 that every SAE rise fell inside its window and fails otherwise. `make stepcheck` reruns the
 macro benches at sf_cold and ss_cold with every bound halved.
