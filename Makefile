@@ -8,7 +8,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all netlists sim test signoff window stepcheck clean
+.PHONY: all netlists sim test signoff window stepcheck crossings clean
 
 all: netlists
 
@@ -42,6 +42,9 @@ window: netlists
 
 stepcheck: netlists
 	bash benches/stepcheck/run.sh
+
+crossings: netlists
+	bash benches/crossings/run.sh
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Whole-macro benches with the normal step bound and with every bound halved, each in its own
-# copy of the tree, so that a result which moves with the step shows up. Too long for CI.
+# Whole-macro benches with the normal step bound and with every bound halved, one run folder a
+# run, so that a result which moves with the step shows up. Too long for CI; the table it
+# prints is kept in doc/step_check.md.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
@@ -13,16 +14,12 @@ mkdir -p "$OUT"
 
 run_one() {
   local bench=$1 corner=$2 scale=$3
-  local copy=$OUT/$bench-$corner-$scale
-  rm -rf "$copy"
-  mkdir -p "$copy"
-  rsync -a --exclude build --exclude .git ./ "$copy/"
-  mkdir -p "$copy/build"
-  cp -r build/xschem "$copy/build/"
-  if (cd "$copy" && RETSNAP_STEP=$scale timeout 7200 signoff sim signoff/retsnap.toml "$bench" --corner "$corner") >"$copy.log" 2>&1; then
+  local folder=$OUT/$bench-$corner-$scale
+  if RETSNAP_STEP=$scale timeout 7200 signoff sim -j 1 --out "$folder" signoff/retsnap.toml "$bench" --corner "$corner" \
+      >"$folder.log" 2>&1; then
     echo "done $bench $corner $scale"
   else
-    echo "FAILED $bench $corner $scale (see $copy.log)"
+    echo "FAILED $bench $corner $scale (see $folder.log)"
   fi
 }
 export -f run_one
@@ -43,8 +40,8 @@ echo "|---|---|---|---|"
 for bench in $BENCHES; do
   for corner in $CORNERS; do
     for scale in $SCALES; do
-      line=$(grep -m1 "^$bench $corner:" "$OUT/$bench-$corner-$scale.log" || echo "no figures")
-      echo "| $bench | $corner | $scale | ${line#*: } |"
+      figures=$(grep -m1 "^$bench $corner:" "$OUT/$bench-$corner-$scale.log" | sed "s/^$bench $corner: //" || true)
+      echo "| $bench | $corner | $scale | ${figures:-no figures} |"
     done
   done
 done
