@@ -7,8 +7,9 @@ CELLS      := rs_bitcell rs_precharge rs_wdsw rs_writedrv rs_senseamp rs_header
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists sim test signoff clean
+.PHONY: all netlists layout slice picture sim test signoff clean
 
 all: netlists
 
@@ -23,6 +24,30 @@ build/xschem/%.spice: xschem/%.sch
 
 netlists: $(NETLISTS)
 
+# COLUMN SLICE LAYOUT
+# The schematic that LVS compares is spice/rs_slice.spice without its estimated
+# wire capacitors, which are no devices, plus the column cells.
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_CELLS := rs_bitcell rs_precharge rs_wdsw rs_writedrv rs_senseamp
+
+layout: build/layout/rs_slice.gds build/slice/rs_slice.spice
+
+build/layout/rs_slice.gds: layout/rs_slice.tcl
+	$(MAGIC) layout/rs_slice.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { echo "layout failed, see build/layout.log"; exit 1; }
+
+build/slice/rs_slice.spice: spice/rs_slice.spice $(SLICE_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/slice
+	cat $(SLICE_CELLS:%=build/xschem/%.spice) >$@
+	grep -v '^C' spice/rs_slice.spice >>$@
+
+slice: layout
+
+picture: doc/rs_slice.png
+
+doc/rs_slice.png: build/layout/rs_slice.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout/rs_slice.gds $@
+
 # BENCHES AND SIGN-OFF
 BENCH  ?= function
 CORNER ?= tt
@@ -33,7 +58,7 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # RECORDED RUNS, TOO LONG FOR CI

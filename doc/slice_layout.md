@@ -1,0 +1,50 @@
+# Column slice layout
+
+The slice is drawn by `layout/rs_slice.tcl` in Magic under the kit's ordinary logic rules, and `make layout` writes `build/layout/rs_slice.gds` with the LVS schematic `build/slice/rs_slice.spice` (spice/rs_slice.spice without its estimated wire capacitors, plus the xschem leaf cells). `make picture` renders `doc/rs_slice.png` from the GDS with KLayout. The slice is 3.0 um wide and 118.7 um tall (356 um²), so 16 slices abut side by side into a 48 um wide array.
+
+![Column slice](rs_slice.png)
+
+## Floorplan
+
+From the bottom edge up the slice holds the sense amplifier, the write driver, the precharge, the weak-detect switches and the 16 bitcell rows.
+
+- The bitcell is one Magic cell of 3.0 x 3.54 um. Both inverters share one NMOS strip (access, pull-down, pull-down, access) and one PMOS strip, and odd rows are mirrored so that pairs share the n-well, its tap and the VVDD rail.
+- A substrate tap row is placed under row 0, above row 15 and after every fourth row, which keeps every NMOS within about 7 um of a tap.
+- Word lines run on metal1 across the full slice width, so they join when slices abut. VSS and VVDD rails run horizontally on metal1 and are joined by vertical metal2 straps in the middle of the slice.
+- The periphery is drawn as rows of diffusion strips, each with its own tap rail. Sources and drains connect on metal1 stubs below the strips and gates on metal1 stubs above them, and metal2 tracks join the rows. Every size is a variable at the top of the script, and a `{W nf}` pair sets the fingers of the switches, so a change in a leaf cell is one edit.
+- The latch pairs of the sense amplifier (NMOS 1.5/0.25 and PMOS 0.75/0.25) share their middle contact and are mirrored about the slice centre, with the same orientation for both devices of a pair and dummy poly at both ends.
+
+## Ports
+
+| Port | Layer | Where |
+|---|---|---|
+| WL0 to WL15 | metal1 | across the slice, one per row |
+| PCHB, WD, WDB, WEN, SAE | metal1 | across the slice, in their blocks |
+| DIN | metal3 | bottom edge |
+| SAO, SAOB | metal2 | bottom of the sense amplifier |
+| VDD | metal2 | periphery supply track |
+| VVDD, VSS | metal2 | array straps, top of the slice |
+
+## Bitline resistance
+
+Magic extracts no resistance, so the drop along the bitlines at the test current is estimated from the drawn metal. Over the array each bitline is metal2 0.93 um wide strapped by metal3 1.15 um wide, with a via2 in every cell. Below the array the metal3 continues 1.15 um wide to the stacked vias of the holders. Sheet resistances are the kit's Magic values, 0.125 ohm/sq for metal2 and 0.047 ohm/sq for metal3.
+
+| Line | Array length (um) | Array resistance (ohm) | Length below the array (um) | Resistance there (ohm) | Drop at 0.6 mA (mV) |
+|---|---|---|---|---|---|
+| BL | 57.2 | 1.79 | 10.8 | 0.44 | 1.34 |
+| BLB | 57.2 | 1.79 | 4.7 | 0.19 | 1.19 |
+
+The estimate puts the whole 0.6 mA of the column on one line from the farthest row (row 15) to the follower's nearest via, so both lines stay below the 2 mV budget.
+
+## Results
+
+Figures from `signoff run signoff/rs_slice.toml` on the extracted slice (Magic, capacitance only):
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| slice_access, WL to SAO or SAOB (ns) | 1.98 | 3.39 | 1.38 | 3.07 | 2.28 |
+
+- DRC is clean in the kit's KLayout deck and in Magic's full rules.
+- Netgen reports a unique match against the device-only schematic, but the LVS item still fails on signoff's check that every device joins its net in metal (see signoff/pending).
+- The extracted wiring adds 43.8 fF to BL and 44.2 fF to BLB, against the 12 fF estimate of the schematic and the 40 fF budget for the whole line. The metal3 straps and the tall periphery are most of it.
+- The weak-detect switches are drawn from the rs_wdsw committed in this branch (followers and link on WD, PMOS keepers on WDB). The redesign with WDG was not yet committed when the slice was drawn.
