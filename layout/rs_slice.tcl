@@ -451,11 +451,15 @@ foreach net {BL BLB} {
   foreach yv $stub_y($net) { via2 $track($net) $yv }
 }
 set vdd_low [lindex [lsort -real $stub_y(VDD)] 0]
+set vss_high [lindex [lsort -real $stub_y(VSS)] end]
 tracks {BL BLB WD VDD VSS}
 set periphery_top [expr {$y + 0.2}]
 rect m3 [lindex $bl_m3 0] [expr {$bl_top - 0.2}] [lindex $bl_m3 1] $periphery_top
 rect m3 [lindex $blb_m3 0] [expr {$blb_top - 0.2}] [lindex $blb_m3 1] $periphery_top
-rect m2 1.0 $y 1.2 [expr {$periphery_top + 0.15}]
+
+# The periphery VSS track must run on in metal2 to the array strap. Without this
+# piece the two meet only through the taps and the substrate.
+rect m2 1.0 $vss_high 1.2 [expr {$periphery_top + 0.15}]
 
 # ARRAY
 # The n-well tap and the rail contacts straddle the edge between two mirrored rows,

@@ -38,13 +38,14 @@ The estimate puts the whole 0.6 mA of the column on one line from the farthest r
 
 ## Results
 
-Figures from `signoff run signoff/rs_slice.toml` on the extracted slice (Magic, capacitance only):
+Figures from `signoff run -j 2 signoff/rs_slice.toml` on the extracted slice (Magic, capacitance only). The verdict is SIGNOFF PASS.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | slice_access, WL to SAO or SAOB (ns) | 1.98 | 3.39 | 1.38 | 3.07 | 2.28 |
 
 - DRC is clean in the kit's KLayout deck and in Magic's full rules.
-- Netgen reports a unique match against the device-only schematic, but the LVS item still fails on signoff's check that every device joins its net in metal (see signoff/pending).
-- The extracted wiring adds 43.8 fF to BL and 44.2 fF to BLB, against the 12 fF estimate of the schematic and the 40 fF budget for the whole line. The metal3 straps and the tall periphery are most of it.
+- LVS matches 131 devices and 27 ports, and every device reaches its net in metal. The periphery VSS track runs on in metal2 to the array's VSS strap, since a gap there had left the two joined only through the substrate.
+- The planted slice_contact fault is caught by LVS (89 nets in the layout against 73 in the schematic).
+- The extracted wiring adds 44.4 fF to BL and 44.7 fF to BLB, against the 12 fF estimate of the schematic and the 40 fF budget for the whole line. The metal3 straps and the tall periphery are most of it.
 - The weak-detect switches are drawn from the rs_wdsw committed in this branch (followers and link on WD, PMOS keepers on WDB). The redesign with WDG was not yet committed when the slice was drawn.
