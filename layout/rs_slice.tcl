@@ -397,6 +397,7 @@ set y [drow p $y [list [list $sa_iso_w 0.2 {{c BL} {g SAE 0.15} {c st}}] [list $
 tracks {st sc SAE}
 
 # WRITE DRIVER
+set sa_top $y
 # DIN leaves on metal3 at the bottom edge, past the sense amplifier.
 set track(DIN) 0.7; set track(dinb) 2.3
 set y [drow n $y [list [list $wd_pull_w [centre $nand_len] {{c BL} {g WEN 0.15} {c nbl} {g dinb 0.15} {c VSS} {g DIN 0.15} {c nblb} {g WEN 0.15} {c BLB}}]] \
@@ -410,6 +411,7 @@ via2 1.5 $din_y
 rect m3 1.35 0 1.65 $din_y
 
 # PRECHARGE
+set wd_top $y
 set track(PCHB) 1.5
 set y [drow p $y [list [list $pre_w [centre 1.17] {{c BL} {g PCHB 0.15} {c VDD} {g PCHB 0.15} {c BLB}}]] \
   VDD {BL 0 BLB 0} {PCHB 0}]
@@ -514,6 +516,21 @@ pin SAOB m2 2.17 [expr {$sao_low - 0.1}] 2.43 [expr {$sao_low + 0.1}]
 pin VDD m2 1.8 [expr {$vdd_low - 0.1}] 2.0 [expr {$vdd_low + 0.1}]
 pin VVDD m2 1.57 [expr {$array_top - 0.3}] 1.86 $array_top
 pin VSS m2 1.14 [expr {$array_top - 0.3}] 1.43 $array_top
+
+# BLOCK EXTENTS
+# Written for the picture script, which names the blocks.
+set extents [open rs_slice.blocks w]
+foreach {name y1 y2} [list "sense amplifier" 0 $sa_top "write driver" $sa_top $wd_top \
+    "precharge" $wd_top $wdsw_bottom "weak-detect switches" $wdsw_bottom $periphery_top] {
+  puts $extents "block\t$name\t[fmt $y1]\t[fmt $y2]"
+}
+for {set r 0} {$r < $rows} {incr r} {
+  set yr [lindex $row_y $r]
+  set y1 [expr {$r % 2 ? $yr - $cell_h : $yr}]
+  puts $extents "row\t$r\t[fmt $y1]\t[fmt [expr {$y1 + $cell_h}]]"
+}
+puts $extents "block\tbitcell array\t[fmt $periphery_top]\t[fmt $array_top]"
+close $extents
 
 # OUTPUT
 select top cell

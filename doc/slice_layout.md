@@ -1,6 +1,6 @@
 # Column slice layout
 
-The slice is drawn by `layout/rs_slice.tcl` in Magic under the kit's ordinary logic rules, and `make layout` writes `build/layout/rs_slice.gds` with the LVS schematic `build/slice/rs_slice.spice` (spice/rs_slice.spice without its estimated wire capacitors, plus the xschem leaf cells). `make picture` renders `doc/rs_slice.png` from the GDS with KLayout. The slice is 3.0 um wide and 118.7 um tall (356 um²), so 16 slices abut side by side into a 48 um wide array.
+The slice is drawn by `layout/rs_slice.tcl` in Magic under the kit's ordinary logic rules, and `make layout` writes `build/layout/rs_slice.gds` with the LVS schematic `build/slice/rs_slice.spice` (spice/rs_slice.spice without its estimated wire capacitors, plus the xschem leaf cells). `make picture` renders `doc/rs_slice.png` from the GDS with KLayout. The picture shows the slice lying on its side in two halves, the periphery above and the array below, with the bottom edge of the slice on the left. Block extents come from the layout script, which writes them beside the GDS. The slice is 3.0 um wide and 118.7 um tall (356 um²), so 16 slices abut side by side into a 48 um wide array.
 
 ![Column slice](rs_slice.png)
 
