@@ -181,7 +181,8 @@ def main():
         tests[zeros] = len(body) + len(ratio(zeros))
         body += screen(zeros)
     macro = rsbench.Macro(cycles=body)
-    macro.extra = [f"rbridge xr.xs{BRIDGE_BIT}.xc{BRIDGE_ROW}.q xr.xs{BRIDGE_BIT}.xc{BRIDGE_ROW}.qb {resistance:.6g}"]
+    bridged = [where.cell(BRIDGE_BIT, BRIDGE_ROW, node, "xr.") for node in ("q", "qb")]
+    macro.extra = [f"rbridge {bridged[0]} {bridged[1]} {resistance:.6g}"]
     vectors = rsbench.word_nodes() + [f"xr.wl{row}" for row in HALF] + [
         "xr.wd", "xr.pchb", "xr.vvdd", "rdy", "tok"] + [f"xr.xs{bit}.{line}" for bit in (0, BRIDGE_BIT) for line in ("bl", "blb")]
     waves = rsbench.run_macro(where, macro, "macro", vectors)

@@ -15,7 +15,7 @@ def levels(where):
         # The operating point of a transient holds each cell's low node by .ic, which a plain
         # op does not, so the level is read at its first point.
         analysis = rsbench.power_down_nodesets(where, code, hold_low=True) + [
-            ".control", "tran 1n 2n", "let level = v(vvdd)[0]", "let q = v(xs0.xc0.q)[0]", "let qb = v(xs0.xc0.qb)[0]",
+            ".control", "tran 1n 2n", "let level = v(vvdd)[0]", f"let q = v({where.cell(0, 0, 'q')})[0]", f"let qb = v({where.cell(0, 0, 'qb')})[0]",
             "echo level = $&level", "echo split = $&q $&qb", "quit", ".endc"]
         text = rsbench.ngspice(where, f"code{code}", rsbench.array_deck(where, code, analysis="\n".join(analysis)))
         level = re.findall(r"(?m)^level = (\S+)$", text)

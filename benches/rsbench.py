@@ -44,15 +44,30 @@ class Corner:
     folder: Path
     header: Path
     netlist: Path
+    defined: frozenset = frozenset()        # subcircuits that the netlist already holds
+    flat: bool = False                      # slices extracted flat, so a cell's q is xc6_q
+
+    def cell(self, bit, row, node, prefix=""):
+        """A storage node of one cell of the array."""
+        return f"{prefix}xs{bit}.xc{row}{'_' if self.flat else '.'}{node}"
 
 
 def corner():
     try:
-        return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                      os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_NETLIST"]))
-    except (KeyError, ValueError) as error:
-        sys.exit(f"this bench runs under signoff, which sets SIGNOFF_*: {error}")
+        where = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       os.environ.get("SIGNOFF_SEED", ""), Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]))
+        text = where.netlist.read_text()
+    except (KeyError, ValueError, OSError) as error:
+        sys.exit(f"this bench runs under signoff, which sets SIGNOFF_* and writes the netlist: {error}")
+    return netlist_view(where, text)
+
+
+def netlist_view(where, text):
+    """What the netlist holds: the subcircuits it defines, and whether the slice is the flat extraction."""
+    where.defined = frozenset(name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
+    where.flat = "rs_slice" in where.defined and re.search(r"(?i)\bxc0_q\b", text) is not None
+    return where
 
 
 def figure(name, value):
@@ -60,8 +75,10 @@ def figure(name, value):
 
 
 def includes(where, spice=()):
+    """Header, netlist and the SPICE levels that the netlist does not already hold (a drawn slice)."""
     lines = [f".include {where.header}", f".include {where.netlist}"]
-    return "\n".join(lines + [f".include {ROOT / 'spice' / (name + '.spice')}" for name in spice]) + "\n"
+    levels = [name for name in spice if name not in where.defined]
+    return "\n".join(lines + [f".include {ROOT / 'spice' / (name + '.spice')}" for name in levels]) + "\n"
 
 
 def ngspice(where, name, body):
@@ -330,7 +347,7 @@ def pattern_word(row):
     return (row * 0x1111) ^ 0x5A5A
 
 
-def cell_nodesets(prefix, high, words=pattern_word, hold_low=False):
+def cell_nodesets(where, prefix, high, words=pattern_word, hold_low=False):
     """The stored pattern as nodesets. With hold_low the low node of each cell is held by .ic
     through the transient's operating point, which keeps the cells from a metastable point
     without forcing the high node above the level that VVDD settles to."""
@@ -338,8 +355,8 @@ def cell_nodesets(prefix, high, words=pattern_word, hold_low=False):
     for row in range(ROWS):
         for bit in range(WIDTH):
             one = words(row) >> bit & 1
-            cell = f"{prefix}xs{bit}.xc{row}"
-            high_node, low_node = (f"{cell}.q", f"{cell}.qb") if one else (f"{cell}.qb", f"{cell}.q")
+            q, qb = where.cell(bit, row, "q", prefix), where.cell(bit, row, "qb", prefix)
+            high_node, low_node = (q, qb) if one else (qb, q)
             lines.append(f".nodeset v({high_node})={high}")
             lines.append(f".ic v({low_node})=0" if hold_low else f".nodeset v({low_node})=0")
     return lines
@@ -403,7 +420,7 @@ def power_down_nodesets(where, trim, prefix="", hold_low=False):
     # The floating bitlines need a start too, or the point falls back to gmin stepping and
     # leaves the cells metastable.
     lines += [f".nodeset v({prefix}xs{bit}.bl)={level:.4g} v({prefix}xs{bit}.blb)={level:.4g}" for bit in range(WIDTH)]
-    return lines + cell_nodesets(prefix, round(level, 4), hold_low=hold_low)
+    return lines + cell_nodesets(where, prefix, round(level, 4), hold_low=hold_low)
 
 
 def settled_array(where, trim=0b100, tag="settle", stop=100e-6):

@@ -22,13 +22,13 @@ def ramp_grid():
     return lines + ["+ )", "rgrid grid 0 1meg"]
 
 
-def undecided_count():
+def undecided_count(where):
     """Control lines that count the cells whose nodes end less than 0.1 V apart."""
     lines = ["let last = length(time) - 1", "let undecided = 0"]
     for bit in range(rsbench.WIDTH):
         for row in range(rsbench.ROWS):
-            cell = f"xs{bit}.xc{row}"
-            lines.append(f"let undecided = undecided + (abs(v({cell}.q)[last] - v({cell}.qb)[last]) lt 0.1)")
+            q, qb = where.cell(bit, row, "q"), where.cell(bit, row, "qb")
+            lines.append(f"let undecided = undecided + (abs(v({q})[last] - v({qb})[last]) lt 0.1)")
     return lines + ["print undecided"]
 
 
@@ -39,7 +39,7 @@ def main():
     # steps are used.
     control = ramp_grid() + [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
                              f"tran {STOP / 3000:.4g} {STOP:.4g} 0 {STOP / 300:.4g} uic", "wrdata startup.dat v(vvdd)"]
-    control += undecided_count() + ["quit", ".endc"]
+    control += undecided_count(where) + ["quit", ".endc"]
     text = rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP))
     found = re.search(r"(?m)^undecided = (\S+)$", text)
     if not found:

@@ -108,3 +108,29 @@ def test_sae_outside_the_bounded_window_fails():
     for delay in (1.5e-9, 4e-9):
         with pytest.raises(rsmeas.MeasureError):
             rsbench.check_bounded(macro, (2e-9, 3.5e-9), sae(delay), VDD)
+
+
+def view(text, tmp_path):
+    where = rsbench.Corner("tt", VDD, 25, "", tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    return rsbench.netlist_view(where, text)
+
+
+def test_schematic_slice_keeps_hierarchical_cell_names(tmp_path):
+    where = view(".subckt rs_bitcell BL BLB WL VVDD VSS\nXMpul q qb VVDD VVDD p\n.ends\n", tmp_path)
+    assert not where.flat
+    assert where.cell(9, 6, "q", "xr.") == "xr.xs9.xc6.q"
+    assert "rs_slice.spice" in rsbench.includes(where, ["rs_slice", "rs_ctrl"])
+
+
+def test_flat_extracted_slice_takes_flat_names_and_is_not_included_twice(tmp_path):
+    text = "* rs_slice, extracted\n.SUBCKT rs_slice WL0 BL\nX0 xc0_qb xc0_q VVDD VVDD p\n.ends rs_slice\n"
+    where = view(text, tmp_path)
+    assert where.flat
+    assert where.cell(9, 6, "qb") == "xs9.xc6_qb"
+    deck = rsbench.includes(where, ["rs_slice", "rs_ctrl"])
+    assert "rs_slice.spice" not in deck and "rs_ctrl.spice" in deck
+
+
+def test_slice_defined_without_flat_cells_is_not_flat(tmp_path):
+    where = view(".subckt rs_slice WL0\nxc0 bl blb WL0 VVDD VSS rs_bitcell\n.ends\n", tmp_path)
+    assert not where.flat
