@@ -3,7 +3,7 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS      := rs_bitcell rs_precharge rs_wdsw rs_writedrv rs_senseamp rs_header
+CELLS      := rs_bitcell rs_precharge rs_wdsw rs_wdref rs_writedrv rs_senseamp rs_header
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3

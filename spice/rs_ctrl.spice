@@ -1,6 +1,6 @@
 * CONTROL
-.subckt rs_ctrl CLK CE WE TM A0 A1 A2 A3 PD VGOOD WLREP AL0 AL1 AL2 AL3
-+ WLEN TMR PCHB SAE WEN WD WDB RDY VDD VSS
+.subckt rs_ctrl CLK CE WE TM A0 A1 A2 A3 PD VGOOD WLREP FROZEN AL0 AL1 AL2 AL3
++ WLEN TMR PCHB SAE WEN WD WDB RDY TOK VDD VSS
 
 * CLOCK AND POWER-DOWN
 xclkbuf CLK VSS VSS VDD VDD clock sky130_fd_sc_hd__clkbuf_2
@@ -66,15 +66,15 @@ xdetinv wlrep_low VSS VSS VDD VDD wlrep_high sky130_fd_sc_hd__inv_1
 
 * TEST PULSE
 * WD opens with clock_late and is then held by wlrep_high, so it closes only
-* after every word line of the half is down. TMR opens a delay cell after WD
-* and closes with clock_late.
+* after every word line of the half is down. TMR opens after WD and closes
+* with clock_late or at the end of the flip time.
 xwd clock_late wlrep_high test VSS VSS VDD VDD wd_int sky130_fd_sc_hd__o21a_2
 xwdbinv wd_int VSS VSS VDD VDD WDB sky130_fd_sc_hd__inv_8
 xwdinv wd_int VSS VSS VDD VDD wd_n sky130_fd_sc_hd__inv_8
 
-* WD driver, four 10/5 um legs. WD carries the link and follower gates of 16
-* slices, about 600 um of NMOS gate or 1 pF, and must be near full swing
-* before the first row opens.
+* WD driver, four 10/5 um legs. WD carries the link gates of 16 slices and
+* the replica's links and precharge, and must be near full swing before the
+* first row opens.
 xmwdp0 WD wd_n VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmwdn0 WD wd_n VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmwdp1 WD wd_n VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -84,8 +84,31 @@ xmwdn2 WD wd_n VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.
 xmwdp3 WD wd_n VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmwdn3 WD wd_n VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-xwddly WD VSS VSS VDD VDD wd_delayed sky130_fd_sc_hd__dlygate4sd1_1
-xtmr wd_delayed clock_late pd_n VSS VSS VDD VDD TMR sky130_fd_sc_hd__and3_2
+* TMR waits four delay cells after WD, so rs_wdref has WDG at VDD, and every
+* linked pair above the test window, before a row opens.
+xwddly1 WD VSS VSS VDD VDD wd_delay1 sky130_fd_sc_hd__dlygate4sd3_1
+xwddly2 wd_delay1 VSS VSS VDD VDD wd_delay2 sky130_fd_sc_hd__dlygate4sd3_1
+xwddly3 wd_delay2 VSS VSS VDD VDD wd_delay3 sky130_fd_sc_hd__dlygate4sd3_1
+xwddly4 wd_delay3 VSS VSS VDD VDD wd_delayed sky130_fd_sc_hd__dlygate4sd3_1
+
+* FLIP TIME
+* The pulse ends three delay cells after FROZEN, which gives the cells below
+* the frozen level time to flip, or with clock_late if that comes first.
+xflip1 FROZEN VSS VSS VDD VDD flip1 sky130_fd_sc_hd__dlygate4sd3_1
+xflip2 flip1 VSS VSS VDD VDD flip2 sky130_fd_sc_hd__dlygate4sd3_1
+xflip3 flip2 VSS VSS VDD VDD flip_done sky130_fd_sc_hd__dlygate4sd3_1
+xtmr flip_done wd_delayed clock_late pd_n VSS VSS VDD VDD TMR sky130_fd_sc_hd__and4b_2
+
+* TEST DONE FLAG
+* TOK is clocked only when the flip time ends while clock_late is still high
+* in a test cycle.
+* It is cleared by PD and by a pulse at the start of every test, between WD
+* and wd_delayed, before any row can open.
+xtokclk flip_done clock_late test VSS VSS VDD VDD tok_clock sky130_fd_sc_hd__and3_1
+xtokclr wd_delayed WD VSS VSS VDD VDD tok_clear sky130_fd_sc_hd__and2b_1
+xtokrst tok_clear PD VSS VSS VDD VDD tok_reset_n sky130_fd_sc_hd__nor2_1
+xtokf tok_clock VDD tok_reset_n VSS VSS VDD VDD tok_q sky130_fd_sc_hd__dfrtp_1
+xtokbuf tok_q VSS VSS VDD VDD TOK sky130_fd_sc_hd__buf_2
 
 * PRECHARGE
 * PCHB stays high while any row can be on, while the driven WD is above the
