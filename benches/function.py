@@ -14,18 +14,19 @@ BRIDGE_ROW, BRIDGE_BIT = 6, 9
 HALF = range(8)
 WAKE_CYCLES = 4
 # Clock-high time of a test cycle, the least that the datasheet states.
-TEST_HIGH = 40e-9
+TEST_HIGH = 120e-9
 
 
 # BRIDGE SEARCH
 
 def bridge_for(where, fraction):
-    """Bridge resistance that brings the cell's read SNM to fraction of its nominal value."""
-    nominal = rsbench.butterfly_snm(where, 1, True, where.vdd, tag="bridge_nom")[0]
+    """Bridge resistance that brings a nominal cell's read SNM to fraction of its value. The search
+    takes the cell without mismatch, so a mismatch run bridges the same defect."""
+    nominal = rsbench.butterfly_snm(where, 1, True, where.vdd, nominal=True, tag="bridge_nom")[0]
     steps = iter(range(100))
 
     def margin(resistance):
-        return rsbench.butterfly_snm(where, 1, True, where.vdd, bridge=resistance, tag=f"bridge_{next(steps)}")[0]
+        return rsbench.butterfly_snm(where, 1, True, where.vdd, bridge=resistance, nominal=True, tag=f"bridge_{next(steps)}")[0]
 
     resistance = rsmeas.bisect(margin, 1e3, 1e9, fraction * nominal, steps=14)
     return nominal, resistance, margin(resistance)

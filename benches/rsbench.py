@@ -375,7 +375,7 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None):
 
     lines = [includes(where, ["rs_slice"])]
     lines += [supply("vvddm", "vddm"), supply("vhdr", "vddh"), supply("vvdd", "vdd"), supply("vdrv", "vdrv")]
-    levels = {"pd": 1, "pchb": 1, "wd": 0, "wdb": 1, "wen": 0, "sae": 0, "din": 0, "wl": 0}
+    levels = {"pd": 1, "pchb": 1, "wd": 0, "wdb": 1, "wdg": 0, "wen": 0, "sae": 0, "din": 0, "wl": 0}
     levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(3)}
     for name, level in levels.items():
         if ramp:
@@ -387,7 +387,7 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None):
     lines.append("xhdr vddm vvdd pd trim0 trim1 trim2 rdy vddh 0 rs_header")
     wl = " ".join(["wl"] * ROWS)
     for bit in range(WIDTH):
-        lines.append(f"xs{bit} {wl} pchb wd wdb wen sae din sao{bit} saob{bit} vdd vvdd 0 rs_slice")
+        lines.append(f"xs{bit} {wl} pchb wd wdb wdg wen sae din sao{bit} saob{bit} vdd vvdd 0 rs_slice")
     lines.append(analysis)
     return "\n".join(lines)
 
