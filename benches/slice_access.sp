@@ -72,13 +72,14 @@ csae sae VSS 170f
 .ends
 
 * SLICES
-* Row 15 is read and the other rows stay closed.
+* Row 15 is read and the other rows stay closed. The test switches are off as in
+* a read: WD and WDG at VSS, WDB at VDD.
 xdrive0 wlen read wl0 sae0 vdd vss read_drive
 xdut0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl0
-+ pchb vss vdd vss sae0 vss sao0 saob0 vdd vvdd vss rs_slice
++ pchb vss vdd vss vss sae0 vss sao0 saob0 vdd vvdd vss rs_slice
 xdrive1 wlen read wl1 sae1 vdd vss read_drive
 xdut1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl1
-+ pchb vss vdd vss sae1 vss sao1 saob1 vdd vvdd vss rs_slice
++ pchb vss vdd vss vss sae1 vss sao1 saob1 vdd vvdd vss rs_slice
 
 * output loads: the set-reset latch input of rs_dio
 csao0 sao0 vss 3f

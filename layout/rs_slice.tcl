@@ -24,10 +24,10 @@ set sa_inv_wn    0.42
 set sa_inv_wp    0.42
 set sa_nand_wn   0.84
 set sa_nand_wp   0.84
-set wdsw_link     {6 2}
-set wdsw_follower {15.5 4}
-set wdsw_en_w     2.0
-set wdsw_keep_w   1.0
+set wdsw_link     {3 2}
+set wdsw_follower {60 12}
+set wdsw_en_w     4.0
+set wdsw_keep_w   2.0
 
 # BITLINE METAL
 # BL and BLB run on metal2 strapped by metal3 over the array and the holders.
@@ -362,7 +362,7 @@ proc centre {len} { global pitch; return [expr {($pitch - $len) / 2.0}] }
 load rs_slice -force
 set track(BL) 0.3;  set track(BLB) 2.7
 set track(VSS) 1.1; set track(VDD) 1.9
-foreach net {PCHB WD WDB WEN SAE} { set full($net) 1 }
+foreach net {PCHB WD WDB WDG WEN SAE} { set full($net) 1 }
 
 # SENSE AMPLIFIER
 # Output NANDs and inverters at the bottom, the latch pair above them, the
@@ -429,7 +429,7 @@ set wdsw_bottom $y
 
 # WEAK-DETECT SWITCHES
 # Holder and link currents reach the wide metal3 bitlines through stacked vias.
-set track(BL) 0.7; set track(BLB) 2.3; set track(kl) 0.3; set track(kr) 2.7; set track(WD) 1.5
+set track(BL) 0.7; set track(BLB) 2.3; set track(kl) 0.3; set track(kr) 2.7; set track(WDG) 1.5
 proc fingers {nf a b gate} {
   set items [list [list c $a]]
   for {set k 0} {$k < $nf} {incr k} {
@@ -443,18 +443,36 @@ set y [drow p $y [list [list $wdsw_keep_w 0.2 {{c BL} {g BLB 0.15} {c kl}}] [lis
   VDD {BL 0 BLB 0 kl 2 kr 2} {BLB 0 BL 1}]
 tracks {kl kr}
 lassign $wdsw_link w nf
-set y [drow n $y [list [list [expr {$w / $nf}] [centre [expr {($nf + 1) * 0.29 + $nf * 0.15}]] [fingers $nf BL BLB WD]]] \
+set y [drow n $y [list [list [expr {double($w) / $nf}] [centre [expr {($nf + 1) * 0.29 + $nf * 0.15}]] [fingers $nf BL BLB WD]]] \
   VSS {BL 0 BLB 1} {WD 0}]
+
+# Each follower row holds two fingers of each line on shared VDD sources, so
+# both bitlines have a drain in the row next to the array.
 lassign $wdsw_follower w nf
-set flen [expr {($nf + 1) * 0.29 + $nf * 0.15}]
-set y [drow n $y [list [list [expr {$w / $nf}] [centre $flen] [fingers $nf BL VDD WD]]] VSS {BL 0 VDD 2} {WD 0}]
-set y [drow n $y [list [list [expr {$w / $nf}] [centre $flen] [fingers $nf BLB VDD WD]]] VSS {BLB 0 VDD 2} {WD 0}]
+set finger_w [expr {double($w) / $nf}]
+set follower_items {{c VDD} {g WDG 0.15} {c BL} {g WDG 0.15} {c VDD} {g WDG 0.15} {c BLB} {g WDG 0.15} {c VDD}}
+set follower_x0 [centre [expr {5 * 0.29 + 4 * 0.15}]]
+for {set k 0} {$k < $nf / 2} {incr k} {
+  set strip_y0 [expr {$y + 0.45 + 0.4 * 3}]  ;# strip bottom, over three contact sub-rows
+  set y [drow n $y [list [list $finger_w $follower_x0 $follower_items]] VSS {BL 0 BLB 0 VDD 2} {WDG 0}]
+
+  # The source and drain contacts are as tall as the fingers, so each gets a
+  # metal1 strap over its local interconnect to carry the test current.
+  for {set c 0} {$c < 5} {incr c} {
+    set xc [expr {$follower_x0 + 0.145 + 0.44 * $c}]
+    set bottom [expr {$c in {1 3} ? $strip_y0 : $strip_y0 + 0.37}]
+    rect m1 [expr {$xc - 0.145}] $bottom [expr {$xc + 0.145}] [expr {$strip_y0 + $finger_w - 0.06}]
+    for {set yc [expr {$strip_y0 + 0.5}]} {$yc < $strip_y0 + $finger_w - 0.2} {set yc [expr {$yc + 0.36}]} {
+      mcon $xc $yc
+    }
+  }
+}
 foreach net {BL BLB} {
   foreach yv $stub_y($net) { via2 $track($net) $yv }
 }
 set vdd_low [lindex [lsort -real $stub_y(VDD)] 0]
 set vss_high [lindex [lsort -real $stub_y(VSS)] end]
-tracks {BL BLB WD VDD VSS}
+tracks {BL BLB WDG VDD VSS}
 set periphery_top [expr {$y + 0.2}]
 rect m3 [lindex $bl_m3 0] [expr {$bl_top - 0.2}] [lindex $bl_m3 1] $periphery_top
 rect m3 [lindex $blb_m3 0] [expr {$blb_top - 0.2}] [lindex $blb_m3 1] $periphery_top
@@ -507,7 +525,7 @@ for {set r 0} {$r < $rows} {incr r} {
   set yw [expr {[lindex $row_y $r] + ($r % 2 ? -1.245 : 1.245)}]
   pin WL$r m1 0 [expr {$yw - 0.1}] 0.2 [expr {$yw + 0.1}]
 }
-foreach net {PCHB WD WDB WEN SAE} {
+foreach net {PCHB WD WDB WDG WEN SAE} {
   pin $net m1 0 [expr {$label_y($net) - 0.1}] 0.2 [expr {$label_y($net) + 0.1}]
 }
 pin DIN m3 1.35 0 1.65 0.3

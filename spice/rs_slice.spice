@@ -1,6 +1,6 @@
 * COLUMN SLICE
 .subckt rs_slice WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WD WDB WEN SAE DIN SAO SAOB VDD VVDD VSS
++ PCHB WD WDB WDG WEN SAE DIN SAO SAOB VDD VVDD VSS
 
 * CELLS
 xc0 BL BLB WL0 VVDD VSS rs_bitcell
@@ -22,7 +22,7 @@ xc15 BL BLB WL15 VVDD VSS rs_bitcell
 
 * COLUMN BLOCKS
 xpre BL BLB PCHB VDD rs_precharge
-xwdsw BL BLB WD WDB VDD VSS rs_wdsw
+xwdsw BL BLB WD WDB WDG VDD VSS rs_wdsw
 xwr BL BLB DIN WEN VDD VSS rs_writedrv
 xsa BL BLB SAE SAO SAOB VDD VSS rs_senseamp
 

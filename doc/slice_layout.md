@@ -1,6 +1,6 @@
 # Column slice layout
 
-The slice is drawn by `layout/rs_slice.tcl` in Magic under the kit's ordinary logic rules, and `make layout` writes `build/layout/rs_slice.gds` with the LVS schematic `build/slice/rs_slice.spice` (spice/rs_slice.spice without its estimated wire capacitors, plus the xschem leaf cells). `make picture` renders `doc/rs_slice.png` from the GDS with KLayout. The picture shows the slice lying on its side in two halves, the periphery above and the array below, with the bottom edge of the slice on the left. Block extents come from the layout script, which writes them beside the GDS. The slice is 3.0 um wide and 118.7 um tall (356 um²), so 16 slices abut side by side into a 48 um wide array.
+The slice is drawn by `layout/rs_slice.tcl` in Magic under the kit's ordinary logic rules, and `make layout` writes `build/layout/rs_slice.gds` with the LVS schematic `build/slice/rs_slice.spice` (spice/rs_slice.spice without its estimated wire capacitors, plus the xschem leaf cells). `make picture` renders `doc/rs_slice.png` from the GDS with KLayout. The picture shows the slice lying on its side in two halves, the periphery above and the array below, with the bottom edge of the slice on the left. Block extents come from the layout script, which writes them beside the GDS. The slice is 3.0 um wide and 151.6 um tall (454.7 um²), so 16 slices abut side by side into a 48 um wide array. The weak-detect switches take 57.5 um of that height.
 
 ![Column slice](rs_slice.png)
 
@@ -13,6 +13,8 @@ From the bottom edge up the slice holds the sense amplifier, the write driver, t
 - Word lines run on metal1 across the full slice width, so they join when slices abut. VSS and VVDD rails run horizontally on metal1 and are joined by vertical metal2 straps in the middle of the slice.
 - The periphery is drawn as rows of diffusion strips, each with its own tap rail. Sources and drains connect on metal1 stubs below the strips and gates on metal1 stubs above them, and metal2 tracks join the rows. Every size is a variable at the top of the script, and a `{W nf}` pair sets the fingers of the switches, so a change in a leaf cell is one edit.
 - The latch pairs of the sense amplifier (NMOS 1.5/0.25 and PMOS 0.75/0.25) share their middle contact and are mirrored about the slice centre, with the same orientation for both devices of a pair and dummy poly at both ends.
+- The weak-detect switches hold, from the bottom up, the keeper enables (4/0.15 on WDB), the cross-coupled keepers (2/0.15), the link (3/0.15 in two fingers on WD) and six follower rows. Each follower row is one NMOS strip of four 5 um fingers on WDG, with BL and BLB drains between shared VDD sources, so the two 60/0.15 followers are twelve fingers each and both bitlines have a drain in the row next to the array.
+- The follower contacts are as tall as the fingers, so each carries a metal1 strap with a ladder of mcons over its local interconnect. Without it the test current would run along 5 um of local interconnect in every contact.
 
 ## Ports
 
@@ -20,6 +22,7 @@ From the bottom edge up the slice holds the sense amplifier, the write driver, t
 |---|---|---|
 | WL0 to WL15 | metal1 | across the slice, one per row |
 | PCHB, WD, WDB, WEN, SAE | metal1 | across the slice, in their blocks |
+| WDG | metal1 | across the slice on all six follower rows, joined by a metal2 track |
 | DIN | metal3 | bottom edge |
 | SAO, SAOB | metal2 | bottom of the sense amplifier |
 | VDD | metal2 | periphery supply track |
@@ -27,14 +30,14 @@ From the bottom edge up the slice holds the sense amplifier, the write driver, t
 
 ## Bitline resistance
 
-Magic extracts no resistance, so the drop along the bitlines at the test current is estimated from the drawn metal. Over the array each bitline is metal2 0.93 um wide strapped by metal3 1.15 um wide, with a via2 in every cell. Below the array the metal3 continues 1.15 um wide to the stacked vias of the holders. Sheet resistances are the kit's Magic values, 0.125 ohm/sq for metal2 and 0.047 ohm/sq for metal3.
+Magic extracts no resistance, so the drop along the bitlines at the test current is estimated from the drawn metal. Over the array each bitline is metal2 0.93 um wide strapped by metal3 1.15 um wide, with a via2 in every cell. Below the array the metal3 continues 1.15 um wide to the stacked vias of the top follower row, where BL and BLB both have a drain. Sheet resistances are the kit's Magic values, 0.125 ohm/sq for metal2 and 0.047 ohm/sq for metal3.
 
 | Line | Array length (um) | Array resistance (ohm) | Length below the array (um) | Resistance there (ohm) | Drop at 0.6 mA (mV) |
 |---|---|---|---|---|---|
-| BL | 57.2 | 1.79 | 10.8 | 0.44 | 1.34 |
-| BLB | 57.2 | 1.79 | 4.7 | 0.19 | 1.19 |
+| BL | 57.3 | 1.80 | 5.7 | 0.23 | 1.22 |
+| BLB | 57.3 | 1.80 | 5.7 | 0.23 | 1.22 |
 
-The estimate puts the whole 0.6 mA of the column on one line from the farthest row (row 15) to the follower's nearest via, so both lines stay below the 2 mV budget.
+Lengths are taken from the drawn positions, from the bitline contact of row 15 to the array edge and from there to the via2 of the top follower row. The estimate puts the whole 0.6 mA of the column on one line from the farthest row to that via, and both lines stay below the 2 mV budget. The other five follower rows sit 7.3 to 36.4 um further down and only share the current, so they lower the drop.
 
 ## Results
 
@@ -42,10 +45,10 @@ Figures from `signoff run -j 2 signoff/rs_slice.toml` on the extracted slice (Ma
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| slice_access, WL to SAO or SAOB (ns) | 1.98 | 3.39 | 1.38 | 3.07 | 2.28 |
+| slice_access, WL to SAO or SAOB (ns) | 1.99 | 3.39 | 1.39 | 3.07 | 2.28 |
 
 - DRC is clean in the kit's KLayout deck and in Magic's full rules.
-- LVS matches 131 devices and 27 ports, and every device reaches its net in metal. The periphery VSS track runs on in metal2 to the array's VSS strap, since a gap there had left the two joined only through the substrate.
-- The planted slice_contact fault is caught by LVS (89 nets in the layout against 73 in the schematic).
-- The extracted wiring adds 44.4 fF to BL and 44.7 fF to BLB, against the 12 fF estimate of the schematic and the 40 fF budget for the whole line. The metal3 straps and the tall periphery are most of it.
-- The weak-detect switches are drawn from the rs_wdsw committed in this branch (followers and link on WD, PMOS keepers on WDB). The redesign with WDG was not yet committed when the slice was drawn.
+- LVS matches 131 devices and 28 ports, and every device reaches its net in metal. Netgen merges the follower fingers of the six rows into the two 60/0.15 devices of the schematic. The periphery VSS track runs on in metal2 to the array's VSS strap, since a gap there had left the two joined only through the substrate.
+- The planted slice_contact fault is caught by LVS (90 nets in the layout against 74 in the schematic).
+- The extracted wiring adds 69.8 fF to BL and 69.2 fF to BLB (the sum of every extracted capacitor on the net), against the 12 fF estimate of the schematic and the 40 fF budget for the whole line. The earlier slice, with 15.5 um followers on WD, measured 44.4 fF and 44.7 fF. The growth comes from the 57.5 um tall switch block, which the metal3 straps and the metal2 tracks of both lines cross, and from the follower straps beside the VDD straps.
+- The access time barely moved with the heavier bitlines, because SAE is timed from WLEN by the delay chain. The smaller split at SAE is not measured by this bench.
