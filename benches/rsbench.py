@@ -20,6 +20,11 @@ DECISION_STEP = 20e-12
 # rose inside; another corner gets the whole span of the five.
 SAE_DELAY = {"tt": 2.95e-9, "ss_cold": 4.35e-9, "ff_hot": 2.29e-9, "sf_cold": 4.24e-9, "fs_hot": 3.56e-9}
 SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
+# Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
+# screen bench on the schematic. The step bound covers the pulse up to 5 ns after it, and every
+# run checks that TMR fell inside; another corner gets the whole clock-high time.
+TEST_END = {"tt": 45.5e-9, "ff_hot": 47.6e-9, "sf_cold": 30.2e-9}
+TEST_AFTER = 5e-9
 
 
 def step_scale():
@@ -185,12 +190,15 @@ class Macro:
         cycle = self.cycles[index] if index < len(self.cycles) else Cycle()
         return self.rise(index) + (self.high * self.period if cycle.high is None else cycle.high)
 
-    def decisions(self, read_window):
+    def decisions(self, read_window, test_end=None):
         """Windows where a sense latch or a cell decides: the reads and the test pulses."""
         windows = []
         for index, cycle in enumerate(self.cycles):
             if cycle.ce and cycle.tm:
-                windows.append((self.rise(index), self.fall(index) + 1e-9))
+                end = self.fall(index) + 1e-9
+                if test_end is not None:
+                    end = min(end, self.rise(index) + test_end)
+                windows.append((self.rise(index), end))
             elif cycle.ce and not cycle.we:
                 windows.append((self.rise(index) + read_window[0], self.rise(index) + read_window[1]))
         return windows
@@ -205,12 +213,23 @@ def read_window(corner_name):
     return min(delays) - SAE_BEFORE, max(delays) + SAE_AFTER
 
 
-def check_bounded(macro, window, sae, vdd):
-    """Every SAE rise of a read must fall inside the read's step-bounded window."""
+def test_end(corner_name):
+    """Time after the rising edge up to which a test pulse is step-bounded, or None for all of it."""
+    return TEST_END[corner_name] + TEST_AFTER if corner_name in TEST_END else None
+
+
+def check_bounded(macro, window, sae, vdd, tmr=None, end=None):
+    """Every SAE rise of a read, and every TMR fall of a test, must fall inside its step-bounded window."""
     for index, cycle in enumerate(macro.cycles):
+        rise = macro.rise(index)
+        if cycle.ce and cycle.tm and end is not None:
+            when = rsmeas.crossing(*tmr, vdd / 2, "fall", rise, macro.rise(index + 1))
+            if when is None or when > rise + end:
+                raise rsmeas.MeasureError(f"the test pulse of cycle {index} did not end inside its step-bounded "
+                                          f"{1e9 * end:.3g} ns")
+            continue
         if not cycle.ce or cycle.we or cycle.tm:
             continue
-        rise = macro.rise(index)
         when = rsmeas.crossing(*sae, vdd / 2, "rise", rise, macro.fall(index))
         if when is not None and not rise + window[0] < when < rise + window[1]:
             raise rsmeas.MeasureError(f"SAE rose {1e9 * (when - rise):.3g} ns after the edge of cycle {index}, "
@@ -284,7 +303,8 @@ def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
     lines.append("* MACRO")
     lines.append("xr vdd vddm 0 " + " ".join(pin.lower() for pin in pins) + " retsnap")
     lines += macro.extra
-    lines += breakpoints(macro.decisions(window or read_window(where.name)), DECISION_STEP * step_scale())
+    windows = macro.decisions(window or read_window(where.name), test_end(where.name))
+    lines += breakpoints(windows, DECISION_STEP * step_scale())
     lines += [analysis]
     return "\n".join(lines)
 
@@ -309,7 +329,7 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
     scale = step_scale()
     maximum = (step or macro.period / 40) * scale
     window = read_window(where.name)
-    vectors = list(vectors) + (["xr.sae"] if "xr.sae" not in vectors else [])
+    vectors = list(vectors) + [name for name in ("xr.sae", "xr.tmr") if name not in vectors]
     wanted = " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors)
     # Only the measured vectors are kept: the whole macro's every node over a long run takes
     # gigabytes, and several such runs at once were killed for memory.
@@ -318,7 +338,7 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
                "quit", ".endc"]
     ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves, window))
     found = read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
-    check_bounded(macro, window, found["xr.sae"], where.vdd)
+    check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], test_end(where.name))
     return found
 
 

@@ -134,3 +134,26 @@ def test_flat_extracted_slice_takes_flat_names_and_is_not_included_twice(tmp_pat
 def test_slice_defined_without_flat_cells_is_not_flat(tmp_path):
     where = view(".subckt rs_slice WL0\nxc0 bl blb WL0 VVDD VSS rs_bitcell\n.ends\n", tmp_path)
     assert not where.flat
+
+
+def test_test_pulse_bound_ends_at_the_corner_estimate():
+    cycles = [rsbench.Cycle(ce=1, tm=1, high=120e-9)]
+    macro = rsbench.Macro(cycles=cycles)
+    (whole,) = macro.decisions((2e-9, 3e-9))
+    assert whole == pytest.approx((macro.rise(0), macro.fall(0) + 1e-9))
+    (short,) = macro.decisions((2e-9, 3e-9), 50e-9)
+    assert short == pytest.approx((macro.rise(0), macro.rise(0) + 50e-9))
+
+
+def test_test_pulse_ending_outside_its_bound_fails():
+    macro = rsbench.Macro(cycles=[rsbench.Cycle(ce=1, tm=1, high=120e-9), rsbench.Cycle()])
+    rise = macro.rise(0)
+    idle = ([0.0, macro.stop()], [0.0, 0.0])
+
+    def tmr(fall):
+        return [0.0, rise + 2e-9, rise + 2.1e-9, rise + fall, rise + fall + 50e-12, macro.stop()], [0, 0, VDD, VDD, 0, 0]
+
+    rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr(40e-9), 50e-9)
+    for fall in (60e-9, 200e-9):
+        with pytest.raises(rsmeas.MeasureError):
+            rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr(fall), 50e-9)
