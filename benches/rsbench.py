@@ -345,11 +345,13 @@ def cell_nodesets(prefix, high, words=pattern_word, hold_low=False):
     return lines
 
 
-def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None):
+def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=False):
     """Header and 16 slices as in power-down: bitlines floating, every control at its power-down level.
 
     The header's own VDD is fed from vhdr, so the retention current is I(vvddm) + I(vhdr). With
-    ramp, every supply rises from 0 over that many seconds and PD follows the supply.
+    ramp, every supply rises from 0 over that many seconds and PD follows the supply. With
+    mismatch, the kit's mismatch is switched on with the seed of signoff's header, and every
+    deck built here draws the same devices because the instances keep one order.
     """
     def supply(name, node):
         if ramp:
@@ -357,6 +359,8 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None):
         return f"{name} {node} 0 {{vdd}}"
 
     lines = [includes(where, ["rs_slice"])]
+    if mismatch:
+        lines.append(".param mc_mm_switch=1")
     lines += [supply("vvddm", "vddm"), supply("vhdr", "vddh"), supply("vvdd", "vdd"), supply("vdrv", "vdrv")]
     levels = {"pd": 1, "pchb": 1, "wd": 0, "wdb": 1, "wen": 0, "sae": 0, "din": 0, "wl": 0}
     levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(3)}
@@ -394,7 +398,7 @@ def header_nodes(where, trim):
     return found
 
 
-def power_down_nodesets(where, trim, prefix="", hold_low=False):
+def power_down_nodesets(where, trim, prefix="", hold_low=False, words=pattern_word):
     """Nodesets of header, VVDD and the stored pattern for a DC point in power-down."""
     found = header_nodes(where, trim)
     level = found.pop("vvdd")
@@ -403,21 +407,81 @@ def power_down_nodesets(where, trim, prefix="", hold_low=False):
     # The floating bitlines need a start too, or the point falls back to gmin stepping and
     # leaves the cells metastable.
     lines += [f".nodeset v({prefix}xs{bit}.bl)={level:.4g} v({prefix}xs{bit}.blb)={level:.4g}" for bit in range(WIDTH)]
-    return lines + cell_nodesets(prefix, round(level, 4), hold_low=hold_low)
+    return lines + cell_nodesets(prefix, round(level, 4), words, hold_low)
 
 
-def settled_array(where, trim=0b100, tag="settle", stop=100e-6):
+def settled_array(where, trim=0b100, tag="settle", stop=100e-6, mismatch=False, probes=(), words=pattern_word):
     """Settled VVDD in power-down from a DC operating point, checked by a transient started there.
 
     Returns (vvdd, retention current in A, slope in V/s over the last half of the run, settled).
-    The level counts as settled below 1 mV/ms.
+    The level counts as settled below 1 mV/ms. words gives the stored word of each row. With
+    probes, those control lines run after the transient and the run's log is returned as a
+    fifth element.
     """
-    analysis = "\n".join(power_down_nodesets(where, trim, hold_low=True) + [
-        ".control", "set wr_singlescale", "set wr_vecnames", f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 100:.4g}",
-        f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)", "quit", ".endc"])
-    ngspice(where, tag, array_deck(where, trim, analysis=analysis))
+    lines = power_down_nodesets(where, trim, hold_low=True, words=words)
+    if mismatch:
+        # With mismatch the first Newton run needs more than the default 100 iterations, after
+        # which ngspice falls into dynamic gmin stepping, unfinished after 7 minutes at ff_hot.
+        lines.append(".option itl1=1000")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 100:.4g}",
+              f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)"]
+    lines += list(probes) + ["quit", ".endc"]
+    text = ngspice(where, tag, array_deck(where, trim, analysis="\n".join(lines), mismatch=mismatch))
     waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"], stop)
     time, vvdd = waves["vvdd"]
     ok, slope = rsmeas.settled(time, vvdd, stop / 2, 1.0)
     current = -(waves["ivddm"][1][-1] + waves["ivhdr"][1][-1])
+    if probes:
+        return vvdd[-1], current, slope, ok, text
     return vvdd[-1], current, slope, ok
+
+
+def undecided_lines():
+    """Control lines that count the cells whose nodes end less than 0.1 V apart."""
+    lines = ["let last = length(time) - 1", "let undecided = 0"]
+    for bit in range(WIDTH):
+        for row in range(ROWS):
+            cell = f"xs{bit}.xc{row}"
+            lines.append(f"let undecided = undecided + (abs(v({cell}.q)[last] - v({cell}.qb)[last]) lt 0.1)")
+    return lines + ["print undecided"]
+
+
+def read_undecided(text):
+    """The count printed by undecided_lines, from a run's log."""
+    found = re.findall(r"(?m)^undecided = (\S+)$", text)
+    if len(found) != 1:
+        raise rsmeas.MeasureError(f"the run printed {len(found)} counts of undecided cells, not one")
+    try:
+        count = float(found[0])
+    except ValueError:
+        raise rsmeas.MeasureError(f"the count of undecided cells reads {found[0]}") from None
+    if not 0 <= count <= WIDTH * ROWS or count != round(count):
+        raise rsmeas.MeasureError(f"the count of undecided cells reads {found[0]}")
+    return int(count)
+
+
+def word_lines():
+    """Control lines that print the word each row holds at the end of a run (bit set where q is high)."""
+    lines = ["let last = length(time) - 1"]
+    for row in range(ROWS):
+        lines.append(f"let word{row} = 0")
+        for bit in range(WIDTH):
+            cell = f"xs{bit}.xc{row}"
+            lines.append(f"let word{row} = word{row} + {1 << bit} * (v({cell}.q)[last] gt v({cell}.qb)[last])")
+    return lines + ["print " + " ".join(f"word{row}" for row in range(ROWS))]
+
+
+def read_words(text):
+    """The words printed by word_lines, from a run's log, as a list by row."""
+    found = dict(re.findall(r"(?m)^word(\d+) = (\S+)$", text))
+    words = []
+    for row in range(ROWS):
+        try:
+            word = float(found[str(row)])
+        except (KeyError, ValueError):
+            raise rsmeas.MeasureError(f"the run printed no word for row {row}") from None
+        if not 0 <= word < 1 << WIDTH or word != round(word):
+            raise rsmeas.MeasureError(f"the word of row {row} reads {found[str(row)]}")
+        words.append(int(word))
+    return words
+

@@ -8,53 +8,82 @@ import rsmeas
 # The clamp's reference takes up to 0.35 ms to rise at cold corners.
 RAMP = 10e-6
 STOP = 3e-3
-GRID = 100e-9
+GRID = [(2 * RAMP, 20e-9), (0.5e-3, 500e-9)]     # (end, spacing) of the breakpoints
+DRAWN = ["xhdr.xmpdin.msky130_fd_pr__nfet_01v8", "xs0.xc0.xmpdl.msky130_fd_pr__nfet_01v8",
+         "xs7.xc9.xmaxl.msky130_fd_pr__nfet_01v8", "xs15.xc15.xmpur.msky130_fd_pr__pfet_01v8"]
 
 
 def ramp_grid():
-    """A breakpoint every GRID through the ramp and as long again after it.
+    """Breakpoints at the spacings of GRID, through the ramp and the rise of VVDD after it.
 
     A largest step as long as the ramp itself left the bias chain's nodes without a Newton
     solution at tt (gear) and fs_hot (trapezoidal); with these breakpoints both converge.
+    The cells take their states by mismatch while VVDD climbs over the first 0.4 ms, and a
+    long trapezoidal step there can leave a cell at its metastable point (17 of 256 at ff_hot
+    with a breakpoint every 100 ns to 20 us only), so the grid runs on to 0.5 ms.
     """
-    corners = [f"{index * GRID:.4g} {index % 2}" for index in range(int(2 * RAMP / GRID) + 1)]
+    times, start = [0.0], 0.0
+    for end, spacing in GRID:
+        times += [start + index * spacing for index in range(1, round((end - start) / spacing) + 1)]
+        start = end
+    corners = [f"{when:.6g} {index % 2}" for index, when in enumerate(times)]
     lines = ["vgrid grid 0 pwl("] + ["+ " + " ".join(corners[at:at + 8]) for at in range(0, len(corners), 8)]
     return lines + ["+ )", "rgrid grid 0 1meg"]
 
 
-def undecided_count():
-    """Control lines that count the cells whose nodes end less than 0.1 V apart."""
-    lines = ["let last = length(time) - 1", "let undecided = 0"]
-    for bit in range(rsbench.WIDTH):
-        for row in range(rsbench.ROWS):
-            cell = f"xs{bit}.xc{row}"
-            lines.append(f"let undecided = undecided + (abs(v({cell}.q)[last] - v({cell}.qb)[last]) lt 0.1)")
-    return lines + ["print undecided"]
+def draw_lines():
+    return [f"print @m.{device}[delvto]" for device in DRAWN]
+
+
+def device_draws(text):
+    """Threshold shifts of the DRAWN devices, printed by draw_lines, from a run's log."""
+    found = dict(re.findall(r"(?m)^@m\.(\S+)\[delvto\] = (\S+)$", text))
+    missing = [device for device in DRAWN if device not in found]
+    if missing:
+        raise rsmeas.MeasureError(f"the run printed no threshold shift of {', '.join(missing)}")
+    try:
+        return {device: float(found[device]) for device in DRAWN}
+    except ValueError as error:
+        raise rsmeas.MeasureError(f"a threshold shift does not read as a number: {error}") from None
 
 
 def main():
     where = rsbench.corner()
-    # Power-up from 0 V with every node discharged: no operating point, so a dead state shows.
-    # Gear's damping holds a cell at its metastable point once the step is long, so trapezoidal
-    # steps are used.
+
+    # POWER-UP
+    # Every supply rises from 0 V with every node discharged and no operating point, so a dead
+    # state shows. Gear's damping holds a cell at its metastable point once the step is long,
+    # so trapezoidal steps are used.
     control = ramp_grid() + [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
                              f"tran {STOP / 3000:.4g} {STOP:.4g} 0 {STOP / 300:.4g} uic", "wrdata startup.dat v(vvdd)"]
-    control += undecided_count() + ["quit", ".endc"]
-    text = rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP))
-    found = re.search(r"(?m)^undecided = (\S+)$", text)
-    if not found:
-        raise rsmeas.MeasureError("the power-up run printed no count of undecided cells")
-    undecided = round(float(found[1]))
+    control += rsbench.undecided_lines() + rsbench.word_lines() + draw_lines() + ["quit", ".endc"]
+    text = rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP, mismatch=True))
+    undecided = rsbench.read_undecided(text)
     time, vvdd = rsbench.read_single(where.folder / "startup.dat", ["vvdd"], STOP)["vvdd"]
     up_ok, up_slope = rsmeas.settled(time, vvdd, STOP / 4, 1.0)
     powered = vvdd[-1]
 
-    entered, _, slope, ok = rsbench.settled_array(where)
+    # ENTRY FROM ACTIVE
+    # The entry stores the words that the power-up left, so both runs hold the same devices in
+    # the same states. With mismatch a cell's leakage depends on its state, and another pattern
+    # moves VVDD by itself.
+    words = rsbench.read_words(text)
+    entered, _, slope, ok, entry_text = rsbench.settled_array(where, mismatch=True, words=lambda row: words[row],
+                                                              probes=rsbench.undecided_lines() + rsbench.word_lines() + draw_lines())
+    if rsbench.read_words(entry_text) != words:
+        raise rsmeas.MeasureError("the entry run lost the words that the power-up left")
+    entry_undecided = rsbench.read_undecided(entry_text)
+    if device_draws(text) != device_draws(entry_text):
+        raise rsmeas.MeasureError("the power-up and entry runs drew different devices")
+
     rsbench.figure("vvdd_powerup_v", powered)
     rsbench.figure("vvdd_entry_v", entered)
     rsbench.figure("powerup_slope_mv_per_ms", up_slope)
+    rsbench.figure("entry_slope_mv_per_ms", slope)
     rsbench.figure("undecided_cells", undecided)
-    rsbench.figure("vret_split_mv", 1e3 * abs(powered - entered) if up_ok and ok else 1e3)
+    rsbench.figure("entry_undecided_cells", entry_undecided)
+    good = up_ok and ok and undecided == 0 and entry_undecided == 0
+    rsbench.figure("vret_split_mv", 1e3 * abs(powered - entered) if good else 1e3)
 
 
 if __name__ == "__main__":

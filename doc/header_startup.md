@@ -6,19 +6,21 @@ In power-down rs_header holds VVDD with a 200/1 nfet follower (MF) from VDDM. It
 
 The trim switches are static gates with no state of their own. The code on TRIM[2:0] therefore sets the stack whatever the order of the supplies and the pins.
 
-The startup bench ramps every supply and pin from 0 V in 10 us with PD high and no operating point, runs to 3 ms, and compares the settled VVDD with the level reached on entry from active. A breakpoint every 100 ns through the ramp and for as long again after it keeps the bias chain's nodes within Newton's reach, and the bench uses trapezoidal steps. It also prints how many cells end with q and qb less than 0.1 V apart (undecided_cells).
+The startup bench ramps every supply and pin from 0 V in 10 us with PD high and no operating point, runs to 3 ms, and compares the settled VVDD with the level reached on entry from active. Both halves switch on the kit's mismatch with the seed of signoff's header, and the deck keeps one instance order, so both draw the same devices. Each half prints the threshold shift of four devices (one in the header, three in the array), and the bench stops when they differ.
 
-| Corner | VVDD from power-up (V) | VVDD on entry (V) | Split (mV) | Undecided cells | Row (20 mV) |
-|---|---|---|---|---|---|
-| tt | 0.92848 | 0.92847 | 0.0036 | 0 | met |
-| ss_cold | 1.0243 | 1.0243 | 0.0038 | 0 | met |
-| ff_hot | 0.55145 | 0.66462 | 113.2 | 256 | missed |
-| sf_cold | 0.92252 | 0.92246 | 0.065 | 0 | met |
-| fs_hot | 0.60795 | 0.69679 | 88.8 | 256 | missed |
+On silicon the cells take their states by mismatch as VVDD climbs. VVDD rises to about 0.2 V during the ramp and reaches its level only after the clamp's reference has charged, within 0.4 ms at the hot corners. The bench therefore places a breakpoint every 20 ns through the ramp and for as long again after it, then every 500 ns up to 0.5 ms, and uses trapezoidal steps. The entry half stores the words that the power-up left, so both halves hold the same devices in the same states. It takes its operating point from the header's own point and those words, with `.option itl1=1000`, and checks it with a 100 us transient. Each half counts the cells whose nodes end less than 0.1 V apart (undecided_cells, entry_undecided_cells). A run with an undecided cell, or with VVDD still moving by more than 1 mV/ms at the end of either half, prints a split of 1000 mV.
 
-Figures are from `signoff sim signoff/retsnap.toml startup --corner C` on the schematic netlists.
+| Corner | VVDD from power-up (V) | VVDD on entry (V) | Split (mV) | Undecided cells, power-up and entry | Run time, power-up and entry (min) | Row (20 mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.94039 | 0.94039 | 0.0048 | 0 and 0 | 4.9 and 1.0 | met |
+| ss_cold | 1.03329 | 1.03326 | 0.027 | 0 and 0 | 4.8 and 1.5 | met |
+| ff_hot | 0.67642 | 0.67642 | 0.00001 | 0 and 0 | 4.8 and 1.7 | met |
+| sf_cold | 0.93622 | 0.93616 | 0.057 | 0 and 0 | 5.9 and 1.0 | met |
+| fs_hot | 0.70568 | 0.70568 | 0.00005 | 0 and 0 | 4.7 and 1.8 | met |
 
-At the hot corners the header itself starts correctly. Its nodes and trim gates in the power-up run match the code-100 operating point within 1 mV. The split comes from the array, whose cells start discharged and exactly symmetric in a deck without mismatch and stay at their metastable point (q = qb = 0.335 V at ff_hot). They then draw 3.5 uA in place of 131 nA, and the follower drops by the extra gate-source voltage that this current needs. A rerun of the first 0.3 ms at ff_hot with a 100 ns largest step let every cell decide and reached 0.6625 V at 131 nA, against 0.6646 V on entry. On silicon the cells decide by their mismatch within the ramp. A bench that reaches the same result within the CPU budget is still open.
+Figures are from `signoff sim signoff/retsnap.toml startup --corner C` on the schematic netlists, with the kit's mismatch at seed 1. Run times are wall-clock times of the single-threaded ngspice runs. The levels differ from those of the hold and retention benches, which run without mismatch (0.928 V at tt, for example).
+
+The stored pattern matters once mismatch is on, because a cell leaks differently in its two states. A hand run of the entry half at ff_hot with the bench's fixed pattern (pattern_word) and the same draw settled at 0.6707 V, against 0.6764 V with the words left by the power-up. The clamp_startup row compares the start-up of the clamp, so both halves hold the same words.
 
 ## Sense amplifier offset
 
