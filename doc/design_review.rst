@@ -120,8 +120,8 @@ Cases of the second reading
      - No bench compared the bitline split at SAE with the sense amplifier's offset.
      - serious
      - The access bench prints the smallest split at SAE over every bit and both polarities.
-     - Row access_bl_split (100 mV). A mismatch bench of the offset itself is not built yet and
-       stands in signoff/pending.
+     - Row access_bl_split (100 mV) and the ``sa_offset`` bench, row sa_offset_sigma (15 mV
+       over 64 fixed-seed samples), 11.6 to 12.5 mV on the schematic at the five corners.
    * - S3
      - A fixed ratio pattern attacks only the minority rows, so a weak cell in another row
        passes the screen.
@@ -179,21 +179,23 @@ W6.
      - Holders and link sized so that the flagged column's nominal minority cells keep their
        data and the half-SNM cell holds at 3/5.
      - ``screen`` bench prints the step in level and split when the bridged cell flips and
-       the column's nominal flips; rows detect_spares_nominal and detect_passes_bridged
-       on the whole macro at every corner.
+       counts the column's minority flips; rows screen_spares_53 and screen_passes_35 on the
+       column, detect_spares_nominal and detect_passes_bridged on the whole macro, at every
+       corner.
    * - W2
      - A replica on VDD misses the array's VVDD sag, about 20 mV of flip level for 50 mV of
        sag, which at sf_cold moves the frozen level above the half-SNM edge.
      - serious
      - Replica cells on VVDD, and the screen bench draws the whole test current through the
        header.
-     - ``screen`` bench, row replica_gap_mv (2 mV).
+     - ``screen`` bench, row screen_replica_gap (2 mV), and vvdd_sag_mv printed beside it.
    * - W3
      - A replica column scaled by 2 on unscaled holders freezes with the array about 34 mV
        above the replica's flip level.
      - serious
      - Cells, link and holders of the replica column scaled by the same factor.
-     - ``screen`` bench, row replica_gap_mv (2 mV).
+     - ``screen`` bench, row screen_replica_gap (2 mV). The replica repeats the array's own
+       devices, since wider devices fall into other model bins.
    * - W4
      - A level budget of 25 to 75% of the window allowed a threshold of 86% of nominal read
        SNM, above a good die's weakest cell, and a replica sigma of 5 mV put 8% of dies
@@ -201,17 +203,19 @@ W6.
      - serious
      - Frozen level at 40 to 90% of the window with 3 sigma of replica mismatch, aim 60%;
        replica sigma 2 mV or less.
-     - ``screen`` bench, row level_position_pct (40 to 90%); the replica's mismatch samples.
+     - ``screen`` bench, row screen_level_position (40 to 90%); ``replica`` bench, the flip
+       level's sigma over fixed-seed samples.
    * - W5
      - A pulse ended by CLK before the level froze passes a die silently.
      - serious
      - The pulse ends a fixed flip time after FROZEN or at CLK's fall, and TOK reports
        whether the level froze.
-     - ``screen`` bench, rows tok (1) and tok_short (0); ``function`` bench counts a missing
-       TOK after a test cycle as an error.
+     - ``screen`` bench, rows screen_tok (1) and screen_tok_short (0); ``function`` bench
+       counts a missing TOK after a test cycle as an error.
    * - W6
      - Half the array's test current flows along a narrow bitline and drops about 16 mV to
        the far rows, which Magic does not extract.
      - moderate
      - Bitlines drawn wide enough for a 2 mV drop, estimated from the drawn width and length.
-     - Not drawn yet: the slice layout stands in signoff/pending.
+     - doc/slice_layout.md: 1.22 mV on each line at 0.6 mA from the drawn metal. The function
+       rows on the extracted slice wait for the slice to go back into the macro (signoff/pending).
