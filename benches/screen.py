@@ -201,12 +201,13 @@ def run_column(where, timeline, zeros, bridge, step, tag):
     return waves, states
 
 
-def window_edges(where, split, supply, centre, bridge):
+def window_edges(where, split, supply, word, centre, bridge):
     """Flip levels of a nominal and a bridged cell holding 1, bitlines forced at centre -+ split/2 by the bench.
 
-    The level falls 0.5 mV/ns from 150 mV above centre, and both cells sit on supply."""
+    The level falls 0.5 mV/ns from 150 mV above centre. Both cells sit on supply with their word
+    line at word, the levels that the column has at the freeze."""
     top, bottom, span = centre + 0.15, centre - 0.25, 800e-9
-    lines = [rsbench.includes(where), f"vcell vc 0 {supply:.5g}", f"vword wl 0 {where.vdd}",
+    lines = [rsbench.includes(where), f"vcell vc 0 {supply:.5g}", f"vword wl 0 {word:.5g}",
              f"vlevel lvl 0 pwl(0 {top:.5g} 2n {top:.5g} {2e-9 + span:.5g} {bottom:.5g})",
              f"ebl bl 0 lvl 0 1", f"eblb blb 0 lvl 0 1", f"vsplit_bl bl_f bl {-split / 2:.5g}", f"vsplit_blb blb_f blb {split / 2:.5g}",
              "xnom bl_f blb_f wl vc 0 rs_bitcell", "xhalf bl_f blb_f wl vc 0 rs_bitcell", f"rbridge xhalf.q xhalf.qb {bridge:.6g}",
@@ -289,11 +290,14 @@ def main():
     moved, lowest = overshoot(time, array_level, frozen, pulse_end - 0.1e-9)
     split = rsmeas.level_at(time, array_split, frozen)
     supply = rsmeas.level_at(*waves["vvdd"], frozen)
+    word = rsmeas.level_at(*waves["wl0"], frozen)
     replica_flip = rsmeas.crossing(*waves["xref.q6"], supply / 2, "fall", rows_open, frozen + 1e-9)
     compare = (replica_flip or frozen) - 1e-9
     gap = rsmeas.level_at(time, replica_level, compare) - rsmeas.level_at(time, array_level, compare)
     rsbench.figure("frozen_level_v", lowest)
     rsbench.figure("array_split_mv", 1e3 * split)
+    rsbench.figure("vvdd_at_freeze_v", supply)
+    rsbench.figure("word_line_at_freeze_v", word)
     rsbench.figure("overshoot_mv", 1e3 * moved)
     rsbench.figure("replica_gap_mv", 1e3 * abs(gap))
     rsbench.figure("ramp_to_freeze_ns", 1e9 * (frozen - rows_open))
@@ -302,7 +306,7 @@ def main():
     rsbench.figure("level_ramp_mv_per_ns", ramp * 1e-6)
 
     # the window at the split and supply the array has at the freeze
-    nominal_edge, half_edge = window_edges(where, split, supply, lowest, bridge)
+    nominal_edge, half_edge = window_edges(where, split, supply, word, lowest, bridge)
     rsbench.figure("window_nominal_v", nominal_edge)
     rsbench.figure("window_half_v", half_edge)
     rsbench.figure("window_mv", 1e3 * (half_edge - nominal_edge))
