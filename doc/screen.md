@@ -50,24 +50,24 @@ From `signoff sim signoff/retsnap.toml screen --corner C` on the schematic netli
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| nominal edge (V) | 0.7146 | SS_NOM | 0.8397 | 0.7033 | 0.5124 |
-| half-SNM edge (V) | 0.7906 | SS_HALF | 0.9038 | 0.7399 | 0.5908 |
-| window (mV) | 75.9 | SS_WIN | 64.1 | 36.6 | 78.4 |
-| frozen level (V) | 0.7479 | SS_FROZEN | 0.8909 | 0.7225 | 0.5517 |
-| level_position_pct (40 to 90) | 43.8 | SS_POS | 80.0 | 52.5 | 50.2 |
-| split at the freeze (mV) | 36.0 | SS_SPLIT | 43.6 | 32.2 | 39.1 |
-| replica_gap_mv (2 or less) | 1.68 | SS_GAP | 2.69 | 0.98 | 3.94 |
-| overshoot_mv (3 or less) | 2.48 | SS_OVER | 0.007 | 0.027 | 2.09 |
-| level ramp at the freeze (mV/ns) | 3.19 | SS_RAMP | 4.60 | 2.64 | 1.16 |
-| rows open to FROZEN (ns) | 40.6 | SS_T | 44.0 | 23.0 | 89.1 |
-| CLK rise to pulse end (ns) | 45.5 | SS_HIGH | 47.6 | 30.2 | 94.9 |
-| level step at the bridged flip (mV) | 1.67 | SS_LSTEP | 0.46 | see below | -1.41 |
-| split step at the bridged flip (mV) | 27.6 | SS_SSTEP | 27.1 | 22.0 | 19.2 |
-| minority cells of the bridged column flipped | 0 | SS_MIN | 0 | 0 | 0 |
-| VVDD sag in the pulse (mV) | 24.9 | SS_SAG | 38.7 | 13.9 | 25.2 |
-| tok / tok_short | 1 / 0 | SS_TOK | 1 / 0 | 1 / 0 | 1 / 0 |
-| 5/3: bridged flip / nominal flips | 1 / 0 | SS_53 | 1 / 0 | 1 / 0 | 1 / 0 |
-| 3/5: bridged flip / nominal flips | 0 / 0 | SS_35 | 1 / 0 | 0 / 0 | 0 / 0 |
+| nominal edge (V) | 0.7146 | 0.5821 | 0.8397 | 0.7033 | 0.5124 |
+| half-SNM edge (V) | 0.7906 | 0.6231 | 0.9038 | 0.7399 | 0.5908 |
+| window (mV) | 75.9 | 41.1 | 64.1 | 36.6 | 78.4 |
+| frozen level (V) | 0.7479 | 0.6072 | 0.8909 | 0.7225 | 0.5517 |
+| level_position_pct (40 to 90) | 43.8 | 61.3 | 80.0 | 52.5 | 50.2 |
+| split at the freeze (mV) | 36.0 | 29.8 | 43.6 | 32.2 | 39.1 |
+| replica_gap_mv (2 or less) | 1.68 | 1.37 | 2.69 | 0.98 | 3.94 |
+| overshoot_mv (3 or less) | 2.48 | 0.010 | 0.007 | 0.027 | 2.09 |
+| level ramp at the freeze (mV/ns) | 3.19 | 1.90 | 4.60 | 2.64 | 1.16 |
+| rows open to FROZEN (ns) | 40.6 | 45.0 | 44.0 | 23.0 | 89.1 |
+| CLK rise to pulse end (ns) | 45.5 | 50.2 | 47.6 | 30.2 | 94.9 |
+| level step at the bridged flip (mV) | 1.67 | 6.82 | 0.46 | see below | -1.41 |
+| split step at the bridged flip (mV) | 27.6 | 15.8 | 27.1 | 22.0 | 19.2 |
+| minority cells of the bridged column flipped | 0 | 0 | 0 | 0 | 0 |
+| VVDD sag in the pulse (mV) | 24.9 | 15.7 | 38.7 | 13.9 | 25.2 |
+| tok / tok_short | 1 / 0 | 45.0OK | 1 / 0 | 1 / 0 | 1 / 0 |
+| 5/3: bridged flip / nominal flips | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
+| 3/5: bridged flip / nominal flips | 0 / 0 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 |
 
 At sf_cold the bridged cell flips while the rows open, since the start level is only 8 mV above the half-SNM edge there, so its level step is not a step at the frozen level. The header's sag stays under 50 mV at every corner.
 
