@@ -58,8 +58,11 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
+# A whole-macro transient holds about 3.3 GB, so runs at once are limited by memory as well as cores.
+JOBS := $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 3700000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # RECORDED RUNS, TOO LONG FOR CI
 window: netlists

@@ -23,7 +23,7 @@ SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
 # screen bench on the schematic. The step bound covers the pulse up to 5 ns after it, and every
 # run checks that TMR fell inside; another corner gets the whole clock-high time.
-TEST_END = {"tt": 45.5e-9, "ff_hot": 47.6e-9, "sf_cold": 30.2e-9}
+TEST_END = {"tt": 45.5e-9, "ss_cold": 50.2e-9, "ff_hot": 47.6e-9, "sf_cold": 30.2e-9, "fs_hot": 94.9e-9}
 TEST_AFTER = 5e-9
 
 

@@ -105,23 +105,6 @@ class Timeline:
         return waves
 
 
-def breakpoints(windows, step):
-    """A PWL whose corners fall every step inside each window, so the solver takes no longer step there."""
-    words, level = ["0", "0"], 0
-    for start, stop in windows:
-        for when in np.arange(start, stop, step):
-            level ^= 1
-            words += [f"{when:.6g}", f"{level * 1e-3:.3g}"]
-    lines, line = [], "vtick tick 0 pwl("
-    for index in range(0, len(words), 2):
-        line += f" {words[index]} {words[index + 1]}"
-        if len(line) > 200:
-            lines.append(line)
-            line = "+"
-    lines.append(line + ")")
-    return lines + ["rtick tick 0 1k"]
-
-
 # DECKS
 
 LIGHT_COLUMN = """.subckt screen_column BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 PCHB WD WDB WDG VDD VVDD VSS
@@ -177,8 +160,9 @@ def column_deck(where, timeline, zeros, bridge, step, analysis):
         one = row >= 5
         states.append(f"v(xref.q{row})={where.vdd if one else 0} v(xref.qb{row})={0 if one else where.vdd}")
     lines += [".ic " + " ".join(states[index:index + 4]) for index in range(0, len(states), 4)]
-    windows = [(rise, rise + high + 2e-9) for rise, high in timeline.tests]
-    lines += ["* BREAKPOINTS IN THE TEST PULSES"] + breakpoints(windows, step)
+    end = rsbench.test_end(where.name)
+    windows = [(rise, rise + min(high + 2e-9, end or high + 2e-9)) for rise, high in timeline.tests]
+    lines += rsbench.breakpoints(windows, step)
     lines.append(analysis)
     return "\n".join(lines)
 
@@ -194,6 +178,12 @@ def run_column(where, timeline, zeros, bridge, step, tag):
                f"tran 10p {timeline.stop:.6g} 0 0.5n", f"wrdata {tag}.dat {wanted}", "quit", ".endc"]
     rsbench.ngspice(where, tag, column_deck(where, timeline, zeros, bridge, step, "\n".join(control)))
     waves = rsbench.read_single(where.folder / f"{tag}.dat", WAVES, timeline.stop)
+    end = rsbench.test_end(where.name)
+    for rise, high in timeline.tests:
+        if end is not None and high + 2e-9 > end:
+            fall = rsmeas.crossing(*waves["tmr"], where.vdd / 2, "fall", rise, rise + high + 2e-9)
+            if fall is None or fall > rise + end:
+                raise rsmeas.MeasureError(f"the test pulse did not end inside its step-bounded {1e9 * end:.3g} ns")
     states = []
     for rise, high in timeline.tests:
         when = rise + high + PERIOD / 4

@@ -95,14 +95,6 @@ def test_flip_counts_missing_cell_fails():
 
 # STIMULUS
 
-def test_breakpoints_fall_every_step_inside_the_window_only():
-    lines = screen.breakpoints([(10e-9, 10.1e-9)], 20e-12)
-    words = " ".join(lines[:-1]).replace("vtick tick 0 pwl(", "").replace("+", "").replace(")", "").split()
-    times = [float(word) for word in words[0::2]]
-    assert times[0] == 0 and times[1] == pytest.approx(10e-9)
-    assert np.diff(times[1:]) == pytest.approx([20e-12] * 4)
-
-
 def test_timeline_short_test_ends_before_the_next_edge():
     timeline = screen.Timeline([200e-9, 4e-9])
     (long_rise, long_high), (short_rise, short_high) = timeline.tests
