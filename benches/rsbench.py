@@ -399,7 +399,7 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=F
     if mismatch:
         lines.append(".param mc_mm_switch=1")
     lines += [supply("vvddm", "vddm"), supply("vhdr", "vddh"), supply("vvdd", "vdd"), supply("vdrv", "vdrv")]
-    levels = {"pd": 1, "pchb": 1, "wd": 0, "wdb": 1, "wdg": 0, "wen": 0, "sae": 0, "din": 0, "wl": 0}
+    levels = {"pd": 1, "pchb": 1, "wd": 0, "wdb": 1, "tmr": 0, "wen": 0, "sae": 0, "din": 0, "wl": 0}
     levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(3)}
     for name, level in levels.items():
         if ramp:
@@ -409,6 +409,8 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=F
         lines.append(f"vs_{name} s_{name} 0 {source}")
         lines.append(f"xb_{name} s_{name} 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
     lines.append("xhdr vddm vvdd pd trim0 trim1 trim2 rdy vddh 0 rs_header")
+    # The replica column sits on VVDD too, and its reset holds WDG at VSS while WD is low.
+    lines.append("xref wd wdb tmr wdg frozen vdd vvdd 0 rs_wdref")
     wl = " ".join(["wl"] * ROWS)
     for bit in range(WIDTH):
         lines.append(f"xs{bit} {wl} pchb wd wdb wdg wen sae din sao{bit} saob{bit} vdd vvdd 0 rs_slice")
