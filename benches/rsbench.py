@@ -15,6 +15,9 @@ EDGE = 100e-12
 WIDTH = 16
 ROWS = 16
 DECISION_STEP = 20e-12
+# A cell flipping in a test pulse regenerates several times slower than the sense latch, and a
+# 20 ps bound over a whole pulse of the macro costs more CPU than CI has.
+TEST_STEP = 40e-12
 # Where SAE rises after the clock's rising edge, from the access bench on the schematic. The
 # read's step bound covers 0.3 ns before to 0.5 ns after it, and every run checks that SAE
 # rose inside; another corner gets the whole span of the five.
@@ -198,7 +201,7 @@ class Macro:
                 end = self.fall(index) + 1e-9
                 if test_end is not None:
                     end = min(end, self.rise(index) + test_end)
-                windows.append((self.rise(index), end))
+                windows.append((self.rise(index), end, TEST_STEP))
             elif cycle.ce and not cycle.we:
                 windows.append((self.rise(index) + read_window[0], self.rise(index) + read_window[1]))
         return windows
@@ -246,13 +249,16 @@ def _pwl(points, vdd):
     return "pwl(" + " ".join(words) + ")"
 
 
-def breakpoints(windows, step):
+def breakpoints(windows, step, scale=1.0):
     """A source whose corners fall every step inside each window, which bounds the transient's
-    step there while leaving it free elsewhere."""
+    step there while leaving it free elsewhere. A window (start, stop, own) takes its own step;
+    every step is multiplied by scale."""
     times = []
-    for start, stop in sorted(windows):
-        count = int((stop - start) / step + 1e-6) + 1
-        times += [start + index * step for index in range(count) if not times or start + index * step > times[-1]]
+    for window in sorted(windows):
+        start, stop = window[:2]
+        spacing = (window[2] if len(window) > 2 else step) * scale
+        count = int((stop - start) / spacing + 1e-6) + 1
+        times += [start + index * spacing for index in range(count) if not times or start + index * spacing > times[-1]]
     if not times:
         return []
     points = [f"{when:.6g} {1e-3 * (index % 2):g}" for index, when in enumerate(times)]
@@ -304,7 +310,7 @@ def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
     lines.append("xr vdd vddm 0 " + " ".join(pin.lower() for pin in pins) + " retsnap")
     lines += macro.extra
     windows = macro.decisions(window or read_window(where.name), test_end(where.name))
-    lines += breakpoints(windows, DECISION_STEP * step_scale())
+    lines += breakpoints(windows, DECISION_STEP, step_scale())
     lines += [analysis]
     return "\n".join(lines)
 

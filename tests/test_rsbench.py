@@ -79,7 +79,7 @@ def test_long_test_cycle_stretches_the_clock():
     reads, test, later = macro.decisions((2e-9, 3.5e-9))
     assert reads == pytest.approx((macro.rise(0) + 2e-9, macro.rise(0) + 3.5e-9))
     assert later == pytest.approx((macro.rise(2) + 2e-9, macro.rise(2) + 3.5e-9))
-    assert test == pytest.approx((macro.rise(1), macro.fall(1) + 1e-9))
+    assert test == pytest.approx((macro.rise(1), macro.fall(1) + 1e-9, rsbench.TEST_STEP))
     clock = rsbench.pin_waves(macro)["CLK"]
     assert clock[3:5] == [(macro.rise(1), 1), (macro.fall(1), 0)]
 
@@ -140,9 +140,20 @@ def test_test_pulse_bound_ends_at_the_corner_estimate():
     cycles = [rsbench.Cycle(ce=1, tm=1, high=120e-9)]
     macro = rsbench.Macro(cycles=cycles)
     (whole,) = macro.decisions((2e-9, 3e-9))
-    assert whole == pytest.approx((macro.rise(0), macro.fall(0) + 1e-9))
+    assert whole == pytest.approx((macro.rise(0), macro.fall(0) + 1e-9, rsbench.TEST_STEP))
     (short,) = macro.decisions((2e-9, 3e-9), 50e-9)
-    assert short == pytest.approx((macro.rise(0), macro.rise(0) + 50e-9))
+    assert short == pytest.approx((macro.rise(0), macro.rise(0) + 50e-9, rsbench.TEST_STEP))
+
+
+def test_windows_take_their_own_step_and_the_scale():
+    def times(lines):
+        words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("vbreak nbreak 0 pwl(", "").rstrip(")").split()
+        return [float(word) for word in words[0::2]][1:]
+
+    own = times(rsbench.breakpoints([(1e-9, 1.2e-9, 40e-12), (2e-9, 2.04e-9)], 20e-12))
+    assert own == pytest.approx([1e-9, 1.04e-9, 1.08e-9, 1.12e-9, 1.16e-9, 1.2e-9, 2e-9, 2.02e-9, 2.04e-9])
+    halved = times(rsbench.breakpoints([(1e-9, 1.08e-9, 40e-12)], 20e-12, 0.5))
+    assert halved == pytest.approx([1e-9, 1.02e-9, 1.04e-9, 1.06e-9, 1.08e-9])
 
 
 def test_test_pulse_ending_outside_its_bound_fails():
