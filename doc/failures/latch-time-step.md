@@ -12,7 +12,8 @@ The macro benches now place a source whose corners fall every 20 ps over each re
 window (0.3 ns before to 0.5 ns after SAE rises, at the corner's SAE delay), and every 40 ps
 over each test pulse up to 5 ns after the corner's pulse end. The screen bench bounds its test
 pulses at 20 ps. A flipping cell regenerates several times slower than the sense latch, and a
-20 ps bound over both pulses of the function bench cost about 12 CPU minutes a corner at tt.
+20 ps bound over both pulses of the function bench would add about 12 CPU minutes a corner at
+tt, by the cost of a bounded point measured on the access bench (about 0.15 s).
 Each run checks that every SAE rise and every pulse end fell inside its window and fails
 otherwise. `make stepcheck` reruns the macro benches at sf_cold and ss_cold with every bound
 halved, which is what shows that the bounds are short enough.
