@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout slice picture sim test signoff window stepcheck crossings clean
+.PHONY: all netlists layout slice picture sim test signoff window stepcheck crossings mismatch clean
 
 all: netlists
 
@@ -73,6 +73,9 @@ stepcheck: netlists
 
 crossings: netlists
 	bash benches/crossings/run.sh
+
+mismatch: netlists
+	signoff sim -j 3 --out build/mismatch benches/mismatch/mismatch.toml screen_mc
 
 clean:
 	rm -rf build
