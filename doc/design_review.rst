@@ -135,9 +135,10 @@ Cases of the second reading
      - serious
      - The power-up half of the bench ramps every supply from 0 V with all nodes discharged and
        PD high, with no operating point.
-     - ``startup`` bench, row clamp_startup. The ramp shows a real fault: at ff_hot and
-       fs_hot the clamp powers up at a lower level than on entry (113 and 89 mV), which stands
-       in signoff/pending.
+     - ``startup`` bench, row clamp_startup. The hot-corner split of the first bench came
+       from cells left metastable by a symmetric, noiseless deck, not from the header. Both
+       halves now take one fixed-seed mismatch draw, and undecided cells fail the run
+       (doc/header_startup.md).
    * - S5
      - A long write or a test pulse could pull the sense outputs low through the isolation
        devices and change the held Q.
