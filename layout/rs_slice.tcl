@@ -44,32 +44,37 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
+# A box of half sizes hx and hy centred at x y
+proc centred {layer x y hx hy} {
+  rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
 # mcon with its metal1 cover, centred at x y
 proc mcon {x y} {
-  rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-  rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+  centred mcon $x $y 0.085 0.085
+  centred m1 $x $y 0.145 0.115
 }
 
 # via1 with metal1 and metal2 covers, centred at x y
 proc via1 {x y} {
-  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-  rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-  rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+  centred via1 $x $y 0.13 0.13
+  centred m2 $x $y 0.13 0.18
+  centred m1 $x $y 0.18 0.13
 }
 
 # via2 with metal2 and metal3 covers, centred at x y
 proc via2 {x y} {
-  rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-  rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-  rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+  centred via2 $x $y 0.14 0.14
+  centred m2 $x $y 0.14 0.19
+  centred m3 $x $y 0.19 0.165
 }
 
 # Poly contact on a pad, centred at x y, with local interconnect over it.
 # The pad reaches 0.08 past the cut in y, so a gate line can enter from below or above.
 proc pcont {x y} {
-  rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-  rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-  rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+  centred poly $x $y 0.135 0.165
+  centred pc $x $y 0.085 0.085
+  centred li $x $y 0.085 0.165
 }
 
 proc li_v {x y1 y2} { rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2 }

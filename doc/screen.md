@@ -65,7 +65,7 @@ From `signoff sim signoff/retsnap.toml screen --corner C` on the schematic netli
 | split step at the bridged flip (mV) | 27.6 | 15.8 | 27.1 | 22.0 | 19.2 |
 | minority cells of the bridged column flipped | 0 | 0 | 0 | 0 | 0 |
 | VVDD sag in the pulse (mV) | 24.9 | 15.7 | 38.7 | 13.9 | 25.2 |
-| tok / tok_short | 1 / 0 | 45.0OK | 1 / 0 | 1 / 0 | 1 / 0 |
+| tok / tok_short | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
 | 5/3: bridged flip / nominal flips | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
 | 3/5: bridged flip / nominal flips | 0 / 0 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 |
 
