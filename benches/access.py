@@ -17,10 +17,19 @@ def main():
     bits = range(rsbench.WIDTH)
     vectors = [f"xr.wl{ONES_ROW}", f"xr.wl{ZEROS_ROW}", "xr.sae"] + [f"xr.sao{bit}" for bit in bits] + [
         f"xr.saob{bit}" for bit in bits] + [f"xr.xs{bit}.{line}" for bit in bits for line in ("bl", "blb")] + rsbench.word_nodes()
-    waves = rsbench.run_macro(where, macro, "access", vectors)
+    # A read whose latch decided outside the step-bounded window cannot be trusted, so it
+    # counts as a wrong read (an SAE chain that fires early shows this way).
+    try:
+        waves, unbounded = rsbench.run_macro(where, macro, "access", vectors), []
+    except rsbench.Unbounded as error:
+        print(f"access: {error}", flush=True)
+        waves, unbounded = error.waves, error.cycles
 
     worst, split, wrong = 0.0, None, 0
     for index, (row, data) in reads.items():
+        if index in unbounded:
+            wrong += rsbench.WIDTH
+            continue
         start, stop = macro.rise(index), macro.fall(index)
         sae = rsmeas.crossing(*waves["xr.sae"], where.vdd / 2, "rise", start, stop)
         for bit in bits:

@@ -221,8 +221,19 @@ def test_end(corner_name):
     return TEST_END[corner_name] + TEST_AFTER if corner_name in TEST_END else None
 
 
+class Unbounded(rsmeas.MeasureError):
+    """A read whose latch decided outside its step-bounded window. The waveforms are kept, so
+    a bench can count such reads as wrong rather than stop."""
+
+    def __init__(self, message, cycles, waves=None):
+        super().__init__(message)
+        self.cycles = cycles
+        self.waves = waves
+
+
 def check_bounded(macro, window, sae, vdd, tmr=None, end=None):
     """Every SAE rise of a read, and every TMR fall of a test, must fall inside its step-bounded window."""
+    outside, message = [], ""
     for index, cycle in enumerate(macro.cycles):
         rise = macro.rise(index)
         if cycle.ce and cycle.tm and end is not None:
@@ -235,8 +246,11 @@ def check_bounded(macro, window, sae, vdd, tmr=None, end=None):
             continue
         when = rsmeas.crossing(*sae, vdd / 2, "rise", rise, macro.fall(index))
         if when is not None and not rise + window[0] < when < rise + window[1]:
-            raise rsmeas.MeasureError(f"SAE rose {1e9 * (when - rise):.3g} ns after the edge of cycle {index}, "
-                                      f"outside the step-bounded window of {1e9 * window[0]:.3g} to {1e9 * window[1]:.3g} ns")
+            outside.append(index)
+            message = message or (f"SAE rose {1e9 * (when - rise):.3g} ns after the edge of cycle {index}, outside "
+                                  f"the step-bounded window of {1e9 * window[0]:.3g} to {1e9 * window[1]:.3g} ns")
+    if outside:
+        raise Unbounded(message, outside)
 
 
 def _pwl(points, vdd):
@@ -344,7 +358,11 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
                "quit", ".endc"]
     ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves, window))
     found = read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
-    check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], test_end(where.name))
+    try:
+        check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], test_end(where.name))
+    except Unbounded as error:
+        error.waves = found
+        raise
     return found
 
 

@@ -168,3 +168,15 @@ def test_test_pulse_ending_outside_its_bound_fails():
     for fall in (60e-9, 200e-9):
         with pytest.raises(rsmeas.MeasureError):
             rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr(fall), 50e-9)
+
+
+def test_unbounded_reads_are_named_by_cycle():
+    macro = rsbench.Macro(cycles=[rsbench.Cycle(ce=1, addr=1), rsbench.Cycle(ce=1, addr=2), rsbench.Cycle()])
+    times, levels = [0.0], [0.0]
+    for index, delay in ((0, 2.5e-9), (1, 1.5e-9)):
+        rise = macro.rise(index)
+        times += [rise + delay, rise + delay + 50e-12, rise + 8e-9, rise + 8.05e-9]
+        levels += [0.0, VDD, VDD, 0.0]
+    with pytest.raises(rsbench.Unbounded) as caught:
+        rsbench.check_bounded(macro, (2e-9, 3.5e-9), (times + [macro.stop()], levels + [0.0]), VDD)
+    assert caught.value.cycles == [1]

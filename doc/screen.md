@@ -86,7 +86,7 @@ A scratch run of 16 single cells at tt with forced bitlines (one seed) gave a fl
 - replica_gap_mv is 2.69 at ff_hot and 3.94 at fs_hot against 2. The three extra BL-side access copies of the weak cell load only the replica's BL, and the replica's reset and precharge devices have no counterpart in an array column.
 - The replica's mismatch sigma is 7.27 mV against 2 mV (above).
 - level_position_pct spreads from 44% (tt) to 80% (ff_hot) on the schematic without mismatch, so little room is left at either end.
-- The followers grew from 15.5 to 60 um a line, which adds junction and overlap capacitance to every bitline. The bitline capacitance and the access time were not measured again.
-- The replica cells sit on VVDD and add about 64 cells' leakage (a quarter of the array) in power-down. The retention current was not measured again.
+- The followers grew from 15.5 to 60 um a line, which adds junction and overlap capacitance to every bitline. On the schematic the access time at tt stayed at 1.22 ns, while the supply current at tt rose from 38.3 to 45.5 uA (limit 50), in the clean-clone CI run of 2026-12-23.
+- The replica cells sit on VVDD and add about 64 cells' leakage (a quarter of the array) in power-down. The power-down benches now carry rs_wdref, and the retention current at ff_hot rose from 162.6 to 194.0 nA (limit 1000, stretch 300) in the same CI run.
 - With PCHB rising with WD, WDG rising to VDD lifts the floating array pairs to about 2.27 V at tt before the rows open. No cell was disturbed by it at any corner, but the pairs then sit 0.47 V above VDD for about 2 ns.
-- The whole-macro benches (function, detect on the whole macro, access, wakeup, power) were not run with these changes.
+- On the whole macro the function bench met function_corners and every detect row at all five corners in the same CI run, the 3/5 screen at ff_hot included (the column bench's miss there does not show on the macro, whose pulse carries 16 real columns). The screens on the whole macro with mismatch (`make mismatch`) have not been run.

@@ -15,5 +15,8 @@ pulses at 20 ps. A flipping cell regenerates several times slower than the sense
 20 ps bound over both pulses of the function bench would add about 12 CPU minutes a corner at
 tt, by the cost of a bounded point measured on the access bench (about 0.15 s).
 Each run checks that every SAE rise and every pulse end fell inside its window and fails
-otherwise. `make stepcheck` reruns the macro benches at sf_cold and ss_cold with every bound
+otherwise. The access bench counts a read whose SAE rose outside its window as a wrong read,
+so an SAE chain that fires early (the planted fault that taps WLEN) fails access_time with a
+failing value. In the first CI run with the bound the bench stopped on that case instead, and
+a stopped run is no catch. `make stepcheck` reruns the macro benches at sf_cold and ss_cold with every bound
 halved, which is what shows that the bounds are short enough.
