@@ -89,4 +89,4 @@ A scratch run of 16 single cells at tt with forced bitlines (one seed) gave a fl
 - The followers grew from 15.5 to 60 um a line, which adds junction and overlap capacitance to every bitline. On the schematic the access time at tt stayed at 1.22 ns, while the supply current at tt rose from 38.3 to 45.5 uA (limit 50), in the clean-clone CI run of 2026-12-23.
 - The replica cells sit on VVDD and add about 64 cells' leakage (a quarter of the array) in power-down. The power-down benches now carry rs_wdref, and the retention current at ff_hot rose from 162.6 to 194.0 nA (limit 1000, stretch 300) in the same CI run.
 - With PCHB rising with WD, WDG rising to VDD lifts the floating array pairs to about 2.27 V at tt before the rows open. No cell was disturbed by it at any corner, but the pairs then sit 0.47 V above VDD for about 2 ns.
-- On the whole macro the function bench met function_corners and every detect row at all five corners in the same CI run, the 3/5 screen at ff_hot included (the column bench's miss there does not show on the macro, whose pulse carries 16 real columns). The screens on the whole macro with mismatch (`make mismatch`) have not been run.
+- On the whole macro the function bench met function_corners and every detect row at all five corners in the same CI run, the 3/5 screen at ff_hot included. The column bench's miss there does not show on the macro, and why is not known yet; the column bench stands in for fourteen columns by current sources. The screens on the whole macro with mismatch (`make mismatch`) have not been run.
