@@ -30,11 +30,13 @@ set wdsw_en_w     4.0
 set wdsw_keep_w   2.0
 
 # BITLINE METAL
-# BL and BLB run on metal2 strapped by metal3 over the array and the holders.
-set bl_m2   {0.07 1.00}
-set blb_m2  {2.00 2.93}
-set bl_m3   {0.20 1.35}
-set blb_m3  {1.65 2.80}
+# BL and BLB run on metal3, wide over the array for the test current and of the
+# minimum width below the top follower row, with a via stack at every terminal.
+set bl_m3   {0.20 1.20}
+set blb_m3  {1.80 2.80}
+set bl_m3_feed  {0.20 0.95}    ;# top follower row to the array
+set blb_m3_feed {2.05 2.80}
+set m3_line 0.15               ;# half width below the top follower row
 
 # PRIMITIVES
 proc fmt {v} { return [format %.3f $v] }
@@ -172,17 +174,15 @@ mcon 0.5 1.245
 mcon 2.5 1.245
 rect m1 0 3.31 $pitch $cell_h
 
-# bitlines
+# bitlines: a via stack on each contact, with no metal2 beside the supply straps
 mcon 0.395 0.55
 via1 0.395 0.55
 mcon 2.605 0.55
 via1 2.605 0.55
-rect m2 [lindex $bl_m2 0] 0 [lindex $bl_m2 1] $cell_h
-rect m2 [lindex $blb_m2 0] 0 [lindex $blb_m2 1] $cell_h
+via2 0.395 0.55
+via2 2.605 0.55
 rect m3 [lindex $bl_m3 0] 0 [lindex $bl_m3 1] $cell_h
 rect m3 [lindex $blb_m3 0] 0 [lindex $blb_m3 1] $cell_h
-via2 0.6 1.755
-via2 2.4 1.755
 
 # vertical VSS and VVDD straps join the rails of every row
 rect m2 1.14 0 1.43 $cell_h
@@ -197,28 +197,11 @@ rect m1 0 0 $pitch $tap_h
 foreach x {0.6 2.4} { mcon $x [expr {$tap_h / 2}] }
 via1 1.285 [expr {$tap_h / 2}]
 rect li 1.415 0 1.585 $tap_h
-rect m2 [lindex $bl_m2 0] 0 [lindex $bl_m2 1] $tap_h
-rect m2 [lindex $blb_m2 0] 0 [lindex $blb_m2 1] $tap_h
 rect m3 [lindex $bl_m3 0] 0 [lindex $bl_m3 1] $tap_h
 rect m3 [lindex $blb_m3 0] 0 [lindex $blb_m3 1] $tap_h
 rect m2 1.14 0 1.43 $tap_h
 rect m2 1.57 0 1.86 $tap_h
 save array_tap
-
-# The bottom tap row narrows the bitline metal2 to clear the VSS track from below.
-load array_tap_bottom -force
-tap p [expr {$tap_h / 2}] 0.40 2.60
-rect m1 0 0 $pitch $tap_h
-foreach x {0.6 2.4} { mcon $x [expr {$tap_h / 2}] }
-via1 1.285 [expr {$tap_h / 2}]
-rect li 1.415 0 1.585 $tap_h
-rect m2 [lindex $bl_m2 0] 0 0.8 $tap_h
-rect m2 2.2 0 [lindex $blb_m2 1] $tap_h
-rect m3 [lindex $bl_m3 0] 0 [lindex $bl_m3 1] $tap_h
-rect m3 [lindex $blb_m3 0] 0 [lindex $blb_m3 1] $tap_h
-rect m2 1.14 0 1.43 $tap_h
-rect m2 1.57 0 1.86 $tap_h
-save array_tap_bottom
 
 # PERIPHERY ROWS
 # Each row is a tap rail (VSS under NMOS, VDD under PMOS), the source and drain
@@ -226,8 +209,11 @@ save array_tap_bottom
 # the rail reach it through their own mcon and never through the tap, which
 # would join them to their net only through the substrate. A net's
 # terminals in a row meet on one metal1 stub, and stubs of the same net in
-# different rows meet on its metal2 track. Sub-rows and tracks are assigned by hand.
+# different rows meet on its metal2 track, or for a net in m3_x on a metal3 line
+# through a via stack on each stub. Sub-rows and tracks are assigned by hand.
 array set track {}
+array set m3_x {}
+array set m3_pts {}
 array set full {}
 array set stub_y {}
 array set label_y {}
@@ -238,7 +224,7 @@ set dummy_gap 0.1
 # csub: NET -> source/drain sub-row (0 lies on the strip); the rail net drops to the tap.
 # gsub: NET -> gate sub-row above the strips. Returns the base of the next row.
 proc drow {type yb strips rail csub gsub} {
-  global pitch track full stub_y dummy_gap
+  global pitch track full stub_y dummy_gap m3_x m3_pts
   set kc 1
   dict for {net i} $csub { if {$i + 1 > $kc} {set kc [expr {$i + 1}]} }
   set kg 0
@@ -329,6 +315,7 @@ proc drow {type yb strips rail csub gsub} {
     lassign [split $key ,] net y
     set xs [lsort -real $terms($key)]
     if {[info exists track($net)]} { lappend xs $track($net); lappend stub_y($net) $y }
+    if {[info exists m3_x($net)]} { lappend xs $m3_x($net) }
     set xs [lsort -real $xs]
     if {[info exists full($net)]} {
       m1_h $y 0 $pitch
@@ -337,6 +324,11 @@ proc drow {type yb strips rail csub gsub} {
       m1_h $y [expr {[lindex $xs 0] - 0.18}] [expr {[lindex $xs end] + 0.18}]
     }
     if {[info exists track($net)]} { via1 $track($net) $y }
+    if {[info exists m3_x($net)]} {
+      via1 $m3_x($net) $y
+      via2 $m3_x($net) $y
+      lappend m3_pts($net) $y
+    }
     if {[dict exists $gsub $net] && $y > $y0} {
       set gx [lsort -real $terms($key)]
       for {set k 1} {$k < [llength $gx]} {incr k} {
@@ -350,12 +342,13 @@ proc drow {type yb strips rail csub gsub} {
 }
 
 # Tracks of a block, drawn once its rows are placed, then cleared for the next block.
-# Supply tracks are narrower, which leaves room for a via2 between them.
+# Supply tracks are narrower, which leaves room for a via2 between them, and the
+# bitline tracks are of the minimum width.
 proc tracks {nets} {
   global track stub_y
   foreach net $nets {
     set ys [lsort -real $stub_y($net)]
-    set half [expr {$net in {VDD VSS} ? 0.1 : 0.13}]
+    set half [expr {$net in {VDD VSS} ? 0.1 : ($net in {BL BLB} ? 0.07 : 0.13)}]
     m2_v $track($net) [expr {[lindex $ys 0] - 0.18}] [expr {[lindex $ys end] + 0.18}] $half
     set stub_y($net) {}
   }
@@ -365,7 +358,7 @@ proc tracks {nets} {
 proc centre {len} { global pitch; return [expr {($pitch - $len) / 2.0}] }
 
 load rs_slice -force
-set track(BL) 0.3;  set track(BLB) 2.7
+set track(BL) 0.25; set track(BLB) 2.75
 set track(VSS) 1.1; set track(VDD) 1.9
 foreach net {PCHB WD WDB WDG WEN SAE} { set full($net) 1 }
 
@@ -416,25 +409,22 @@ via2 1.5 $din_y
 rect m3 1.35 0 1.65 $din_y
 
 # PRECHARGE
+# The bitline tracks from the sense amplifier end on the precharge stubs, which
+# also carry the first via stacks up to the metal3 bitlines.
 set wd_top $y
 set track(PCHB) 1.5
+set m3_x(BL) 0.7; set m3_x(BLB) 2.3
 set y [drow p $y [list [list $pre_w [centre 1.17] {{c BL} {g PCHB 0.15} {c VDD} {g PCHB 0.15} {c BLB}}]] \
   VDD {BL 0 BLB 0} {PCHB 0}]
+tracks {BL BLB}
+unset track(BL) track(BLB)
 set y [drow p $y [list [list $pre_eq_w [centre 0.73] {{c BL} {g PCHB 0.15} {c BLB}}]] \
   VDD {BL 0 BLB 1} {PCHB 0}]
-set bl_top [lindex [lsort -real $stub_y(BL)] end]
-set blb_top [lindex [lsort -real $stub_y(BLB)] end]
-tracks {PCHB BL BLB}
-
-# The bitlines step up to metal3 here and stay there, wide, through the holders
-# and the array.
-via2 0.3 $bl_top
-via2 2.7 $blb_top
+tracks {PCHB}
 set wdsw_bottom $y
 
 # WEAK-DETECT SWITCHES
-# Holder and link currents reach the wide metal3 bitlines through stacked vias.
-set track(BL) 0.7; set track(BLB) 2.3; set track(kl) 0.3; set track(kr) 2.7; set track(WDG) 1.5
+set track(kl) 0.25; set track(kr) 2.75; set track(WDG) 1.5
 proc fingers {nf a b gate} {
   set items [list [list c $a]]
   for {set k 0} {$k < $nf} {incr k} {
@@ -462,25 +452,31 @@ for {set k 0} {$k < $nf / 2} {incr k} {
   set y [drow n $y [list [list $finger_w $follower_x0 $follower_items]] VSS {BL 0 BLB 0 VDD 2} {WDG 0}]
 
   # The source and drain contacts are as tall as the fingers, so each gets a
-  # metal1 strap over its local interconnect to carry the test current.
+  # metal1 strap over its local interconnect to carry the test current. The
+  # straps are of the minimum width for their mcons, to keep the drain straps
+  # of BL and BLB as far as possible from the VDD straps beside them.
   for {set c 0} {$c < 5} {incr c} {
     set xc [expr {$follower_x0 + 0.145 + 0.44 * $c}]
     set bottom [expr {$c in {1 3} ? $strip_y0 : $strip_y0 + 0.37}]
-    rect m1 [expr {$xc - 0.145}] $bottom [expr {$xc + 0.145}] [expr {$strip_y0 + $finger_w - 0.06}]
-    for {set yc [expr {$strip_y0 + 0.5}]} {$yc < $strip_y0 + $finger_w - 0.2} {set yc [expr {$yc + 0.36}]} {
-      mcon $xc $yc
+    rect m1 [expr {$xc - 0.115}] $bottom [expr {$xc + 0.115}] [expr {$strip_y0 + $finger_w - 0.06}]
+    for {set yc [expr {$strip_y0 + 0.53}]} {$yc < $strip_y0 + $finger_w - 0.2} {set yc [expr {$yc + 0.36}]} {
+      centred mcon $xc $yc 0.085 0.085
     }
   }
 }
-foreach net {BL BLB} {
-  foreach yv $stub_y($net) { via2 $track($net) $yv }
-}
 set vdd_low [lindex [lsort -real $stub_y(VDD)] 0]
 set vss_high [lindex [lsort -real $stub_y(VSS)] end]
-tracks {BL BLB WDG VDD VSS}
+tracks {WDG VDD VSS}
 set periphery_top [expr {$y + 0.2}]
-rect m3 [lindex $bl_m3 0] [expr {$bl_top - 0.2}] [lindex $bl_m3 1] $periphery_top
-rect m3 [lindex $blb_m3 0] [expr {$blb_top - 0.2}] [lindex $blb_m3 1] $periphery_top
+
+# BITLINES ON METAL3
+# One line of the minimum width joins the via stacks from the precharge up to the
+# top follower row, and the wide strap runs from there into the array.
+foreach {net band} [list BL $bl_m3_feed BLB $blb_m3_feed] {
+  set ys [lsort -real $m3_pts($net)]
+  rect m3 [expr {$m3_x($net) - $m3_line}] [expr {[lindex $ys 0] - 0.165}] [expr {$m3_x($net) + $m3_line}] [lindex $ys end]
+  rect m3 [lindex $band 0] [expr {[lindex $ys end] - 0.165}] [lindex $band 1] $periphery_top
+}
 
 # The periphery VSS track must run on in metal2 to the array strap. Without this
 # piece the two meet only through the taps and the substrate.
@@ -501,7 +497,7 @@ set row_y {}
 for {set r 0} {$r < $rows} {incr r} {
   if {$r % $tap_every == 0} {
     box 0 0 0 0
-    getcell [expr {$r == 0 ? "array_tap_bottom" : "array_tap"}] child 0 0 parent 0 [fmt $y]um
+    getcell array_tap child 0 0 parent 0 [fmt $y]um
     set y [expr {$y + $tap_h}]
   }
   if {$r % 2 == 0} {
