@@ -18,15 +18,15 @@ DECISION_STEP = 20e-12
 # A cell flipping in a test pulse regenerates several times slower than the sense latch, and a
 # 20 ps bound over a whole pulse of the macro costs more CPU than CI has.
 TEST_STEP = 40e-12
-# Where SAE rises after the clock's rising edge, from the access bench on the schematic. The
-# read's step bound covers 0.3 ns before to 0.5 ns after it, and every run checks that SAE
+# Where SAE rises after the clock's rising edge, from the access bench on the extracted slice.
+# The read's step bound covers 0.3 ns before to 0.5 ns after it, and every run checks that SAE
 # rose inside; another corner gets the whole span of the five.
-SAE_DELAY = {"tt": 2.95e-9, "ss_cold": 4.35e-9, "ff_hot": 2.29e-9, "sf_cold": 4.24e-9, "fs_hot": 3.56e-9}
+SAE_DELAY = {"tt": 3.12e-9, "ss_cold": 4.96e-9, "ff_hot": 2.45e-9, "sf_cold": 4.65e-9, "fs_hot": 3.85e-9}
 SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
-# screen bench on the schematic. The step bound covers the pulse up to 5 ns after it, and every
-# run checks that TMR fell inside; another corner gets the whole clock-high time.
-TEST_END = {"tt": 45.5e-9, "ss_cold": 50.2e-9, "ff_hot": 47.6e-9, "sf_cold": 30.2e-9, "fs_hot": 94.9e-9}
+# screen bench on the extracted slice. The step bound covers the pulse up to 5 ns after it, and
+# every run checks that TMR fell inside; another corner gets the whole clock-high time.
+TEST_END = {"tt": 45.8e-9, "ss_cold": 50.5e-9, "ff_hot": 47.9e-9, "sf_cold": 30.3e-9, "fs_hot": 95.6e-9}
 TEST_AFTER = 5e-9
 
 
@@ -263,14 +263,21 @@ def _pwl(points, vdd):
     return "pwl(" + " ".join(words) + ")"
 
 
+# After a breakpoint ngspice restarts at a tenth of the gap to the next one and at most doubles
+# each step, so no step between corners spaced G apart is longer than about 0.54 G. Corners
+# spaced 1.8 times the bound keep every step within it, at about half the points of corners
+# spaced at the bound itself.
+GAP_PER_STEP = 1.8
+
+
 def breakpoints(windows, step, scale=1.0):
-    """A source whose corners fall every step inside each window, which bounds the transient's
-    step there while leaving it free elsewhere. A window (start, stop, own) takes its own step;
+    """A source whose corners fall inside each window, which bounds the transient's step there
+    to step while leaving it free elsewhere. A window (start, stop, own) takes its own step;
     every step is multiplied by scale."""
     times = []
     for window in sorted(windows):
         start, stop = window[:2]
-        spacing = (window[2] if len(window) > 2 else step) * scale
+        spacing = (window[2] if len(window) > 2 else step) * scale * GAP_PER_STEP
         count = int((stop - start) / spacing + 1e-6) + 1
         times += [start + index * spacing for index in range(count) if not times or start + index * spacing > times[-1]]
     if not times:

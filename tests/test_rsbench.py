@@ -56,8 +56,9 @@ def test_breakpoints_every_step_inside_windows_only():
     words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("vbreak nbreak 0 pwl(", "").rstrip(")").split()
     times = [float(word) for word in words[0::2]]
     assert times[0] == 0.0
+    gap = 20e-12 * rsbench.GAP_PER_STEP
     inside = times[1:]
-    assert inside == pytest.approx([1e-9, 1.02e-9, 1.04e-9, 1.06e-9, 1.08e-9, 1.1e-9, 5e-9, 5.02e-9, 5.04e-9])
+    assert inside == pytest.approx([1e-9 + index * gap for index in range(3)] + [5e-9, 5e-9 + gap])
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert rsbench.breakpoints([], 20e-12) == []
 
@@ -150,10 +151,11 @@ def test_windows_take_their_own_step_and_the_scale():
         words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("vbreak nbreak 0 pwl(", "").rstrip(")").split()
         return [float(word) for word in words[0::2]][1:]
 
+    gap = rsbench.GAP_PER_STEP
     own = times(rsbench.breakpoints([(1e-9, 1.2e-9, 40e-12), (2e-9, 2.04e-9)], 20e-12))
-    assert own == pytest.approx([1e-9, 1.04e-9, 1.08e-9, 1.12e-9, 1.16e-9, 1.2e-9, 2e-9, 2.02e-9, 2.04e-9])
+    assert own == pytest.approx([1e-9 + index * 40e-12 * gap for index in range(3)] + [2e-9, 2e-9 + 20e-12 * gap])
     halved = times(rsbench.breakpoints([(1e-9, 1.08e-9, 40e-12)], 20e-12, 0.5))
-    assert halved == pytest.approx([1e-9, 1.02e-9, 1.04e-9, 1.06e-9, 1.08e-9])
+    assert halved == pytest.approx([1e-9 + index * 20e-12 * gap for index in range(3)])
 
 
 def test_test_pulse_ending_outside_its_bound_fails():
