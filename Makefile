@@ -25,8 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 netlists: $(NETLISTS)
 
 # COLUMN SLICE LAYOUT
-# The schematic that LVS compares is spice/rs_slice.spice without its estimated
-# wire capacitors, which are no devices, plus the column cells.
+# The schematic that LVS compares is spice/rs_slice.spice plus the column cells.
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SLICE_CELLS := rs_bitcell rs_precharge rs_wdsw rs_writedrv rs_senseamp
 
@@ -39,7 +38,7 @@ build/layout/rs_slice.gds: layout/rs_slice.tcl
 build/slice/rs_slice.spice: spice/rs_slice.spice $(SLICE_CELLS:%=build/xschem/%.spice)
 	@mkdir -p build/slice
 	cat $(SLICE_CELLS:%=build/xschem/%.spice) >$@
-	grep -v '^C' spice/rs_slice.spice >>$@
+	cat spice/rs_slice.spice >>$@
 
 slice: layout
 

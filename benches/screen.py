@@ -129,6 +129,11 @@ def cell_names():
     return [f"xcol.xc{row}" for row in HALF] + [f"x0.xc{row}" for row in HALF]
 
 
+def node(where, cell, name):
+    """A storage node of one cell; the extracted slice is flat, so its cells' nodes are xc6_q."""
+    return f"{cell}_{name}" if where.flat and cell.startswith("xcol.") else f"{cell}.{name}"
+
+
 def column_deck(where, timeline, zeros, bridge, step, analysis):
     lines = [rsbench.includes(where, ["rs_slice", "rs_rowdec", "rs_ctrl"]), ".option klu", LIGHT_COLUMN]
     lines += ["* SUPPLIES", "vvdd vdd_src 0 {vdd}", "rvdd vdd_src vdd 1", "vvddm vddm_src 0 {vdd}", "rvddm vddm_src vddm 1",
@@ -151,11 +156,12 @@ def column_deck(where, timeline, zeros, bridge, step, analysis):
     # drawn again 14 times, so the header, VDD and the WDG ramp carry a whole array.
     for net in ("vvdd", "vdd", "wdg"):
         lines += [f"vsense_{net} {net} {net}_x0 0", f"fcopies_{net} {net} 0 vsense_{net} {COPIES - 1}"]
-    lines.append(f"rbridge xcol.xc{BRIDGE_ROW}.q xcol.xc{BRIDGE_ROW}.qb {bridge:.6g}")
+    bridged = f"xcol.xc{BRIDGE_ROW}"
+    lines.append(f"rbridge {node(where, bridged, 'q')} {node(where, bridged, 'qb')} {bridge:.6g}")
     states = []
     held = pattern(zeros) | {f"xcol.xc{row}": 0 for row in range(8, rsbench.ROWS)}
     for cell, one in held.items():
-        states.append(f"v({cell}.q)={where.vdd if one else 0} v({cell}.qb)={0 if one else where.vdd}")
+        states.append(f"v({node(where, cell, 'q')})={where.vdd if one else 0} v({node(where, cell, 'qb')})={0 if one else where.vdd}")
     for row in HALF:
         one = row >= 5
         states.append(f"v(xref.q{row})={where.vdd if one else 0} v(xref.qb{row})={0 if one else where.vdd}")
@@ -167,17 +173,19 @@ def column_deck(where, timeline, zeros, bridge, step, analysis):
     return "\n".join(lines)
 
 
-WAVES = ["clk", "tmr", "wd", "wdg", "frozen", "tok", "vvdd", "wl0", "xcol.bl", "xcol.blb", "bl0", "blb0", "xref.rbl",
-         "xref.rblb", "xref.q6"] + [f"{cell}.q" for cell in cell_names()]
+def wave_names(where):
+    return ["clk", "tmr", "wd", "wdg", "frozen", "tok", "vvdd", "wl0", "xcol.bl", "xcol.blb", "bl0", "blb0", "xref.rbl",
+            "xref.rblb", "xref.q6"] + [node(where, cell, "q") for cell in cell_names()]
 
 
 def run_column(where, timeline, zeros, bridge, step, tag):
     """One run of the column bench; returns the waveforms and each cell's q after every test."""
-    wanted = " ".join(f"v({name})" for name in WAVES)
+    names = wave_names(where)
+    wanted = " ".join(f"v({name})" for name in names)
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {wanted}",
                f"tran 10p {timeline.stop:.6g} 0 0.5n", f"wrdata {tag}.dat {wanted}", "quit", ".endc"]
     rsbench.ngspice(where, tag, column_deck(where, timeline, zeros, bridge, step, "\n".join(control)))
-    waves = rsbench.read_single(where.folder / f"{tag}.dat", WAVES, timeline.stop)
+    waves = rsbench.read_single(where.folder / f"{tag}.dat", names, timeline.stop)
     end = rsbench.test_end(where.name)
     for rise, high in timeline.tests:
         if end is not None and high + 2e-9 > end:
@@ -187,7 +195,7 @@ def run_column(where, timeline, zeros, bridge, step, tag):
     states = []
     for rise, high in timeline.tests:
         when = rise + high + PERIOD / 4
-        states.append({cell: rsmeas.level_at(*waves[f"{cell}.q"], when) for cell in cell_names()})
+        states.append({cell: rsmeas.level_at(*waves[node(where, cell, "q")], when) for cell in cell_names()})
     return waves, states
 
 
@@ -303,7 +311,7 @@ def main():
     rsbench.figure("level_position_pct", window_position(lowest, nominal_edge, half_edge))
 
     # the bridged cell's own flip against a nominal column
-    flip = rsmeas.crossing(*waves[f"{bridged}.q"], supply / 2, "fall", rows_open, pulse_end)
+    flip = rsmeas.crossing(*waves[node(where, bridged, "q")], supply / 2, "fall", rows_open, pulse_end)
     if flip is not None:
         level_step = step(time, column_level, array_level, flip, FLIP_SETTLE)
         split_step = step(time, column_split, array_split, flip, FLIP_SETTLE)

@@ -9,8 +9,12 @@ import rsmeas
 RAMP = 10e-6
 STOP = 3e-3
 GRID = [(2 * RAMP, 20e-9), (0.5e-3, 500e-9)]     # (end, spacing) of the breakpoints
-DRAWN = ["xhdr.xmpdin.msky130_fd_pr__nfet_01v8", "xs0.xc0.xmpdl.msky130_fd_pr__nfet_01v8",
-         "xs7.xc9.xmaxl.msky130_fd_pr__nfet_01v8", "xs15.xc15.xmpur.msky130_fd_pr__pfet_01v8"]
+# Devices whose threshold shifts show the draw: (slice, row, device) in three cells, and the header's input.
+DRAWN_CELLS = [(0, 0, "xmpdl"), (7, 9, "xmaxl"), (15, 15, "xmpur")]
+DRAWN_HEADER = "xhdr.xmpdin.msky130_fd_pr__nfet_01v8"
+# A cell device in the flat extraction, found by its type, gate and channel nets.
+ROLES = {"xmpdl": ("nfet", "{cell}_qb", {"{cell}_q", "vss"}), "xmaxl": ("nfet", "wl{row}", {"bl", "{cell}_q"}),
+         "xmpur": ("pfet", "{cell}_q", {"{cell}_qb", "vvdd"})}
 
 
 def ramp_grid():
@@ -31,18 +35,39 @@ def ramp_grid():
     return lines + ["+ )", "rgrid grid 0 1meg"]
 
 
-def draw_lines():
-    return [f"print @m.{device}[delvto]" for device in DRAWN]
+def drawn(where):
+    """Model names of the devices in DRAWN_CELLS and DRAWN_HEADER, in the schematic or the extracted slice."""
+    names = [DRAWN_HEADER]
+    extracted = re.findall(r"(?m)^(X\S+) (\S+) (\S+) (\S+) \S+ sky130_fd_pr__([np]fet)_01v8 ", where.netlist.read_text()) if where.flat else []
+    for bit, row, device in DRAWN_CELLS:
+        kind = "pfet" if device == "xmpur" else "nfet"
+        if not where.flat:
+            names.append(f"xs{bit}.xc{row}.{device}.msky130_fd_pr__{kind}_01v8")
+            continue
+        role, gate, channel = ROLES[device]
+        gate = gate.format(cell=f"xc{row}", row=row)
+        channel = {net.format(cell=f"xc{row}") for net in channel}
+        found = [name for name, drain, g, source, k in extracted
+                 if k == role and g.lower() == gate and {drain.lower(), source.lower()} == channel]
+        if not found:
+            raise rsmeas.MeasureError(f"the extracted slice has no {device} in row {row}")
+        names.append(f"xs{bit}.{found[0].lower()}.msky130_fd_pr__{kind}_01v8")
+    return names
 
 
-def device_draws(text):
-    """Threshold shifts of the DRAWN devices, printed by draw_lines, from a run's log."""
+def draw_lines(where):
+    return [f"print @m.{device}[delvto]" for device in drawn(where)]
+
+
+def device_draws(where, text):
+    """Threshold shifts of the drawn devices, printed by draw_lines, from a run's log."""
     found = dict(re.findall(r"(?m)^@m\.(\S+)\[delvto\] = (\S+)$", text))
-    missing = [device for device in DRAWN if device not in found]
+    devices = drawn(where)
+    missing = [device for device in devices if device not in found]
     if missing:
         raise rsmeas.MeasureError(f"the run printed no threshold shift of {', '.join(missing)}")
     try:
-        return {device: float(found[device]) for device in DRAWN}
+        return {device: float(found[device]) for device in devices}
     except ValueError as error:
         raise rsmeas.MeasureError(f"a threshold shift does not read as a number: {error}") from None
 
@@ -56,7 +81,7 @@ def main():
     # so trapezoidal steps are used.
     control = ramp_grid() + [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
                              f"tran {STOP / 3000:.4g} {STOP:.4g} 0 {STOP / 300:.4g} uic", "wrdata startup.dat v(vvdd)"]
-    control += rsbench.undecided_lines(where) + rsbench.word_lines(where) + draw_lines() + ["quit", ".endc"]
+    control += rsbench.undecided_lines(where) + rsbench.word_lines(where) + draw_lines(where) + ["quit", ".endc"]
     text = rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP, mismatch=True))
     undecided = rsbench.read_undecided(text)
     time, vvdd = rsbench.read_single(where.folder / "startup.dat", ["vvdd"], STOP)["vvdd"]
@@ -69,11 +94,11 @@ def main():
     # moves VVDD by itself.
     words = rsbench.read_words(text)
     entered, _, slope, ok, entry_text = rsbench.settled_array(where, mismatch=True, words=lambda row: words[row],
-                                                              probes=rsbench.undecided_lines(where) + rsbench.word_lines(where) + draw_lines())
+                                                              probes=rsbench.undecided_lines(where) + rsbench.word_lines(where) + draw_lines(where))
     if rsbench.read_words(entry_text) != words:
         raise rsmeas.MeasureError("the entry run lost the words that the power-up left")
     entry_undecided = rsbench.read_undecided(entry_text)
-    if device_draws(text) != device_draws(entry_text):
+    if device_draws(where, text) != device_draws(where, entry_text):
         raise rsmeas.MeasureError("the power-up and entry runs drew different devices")
 
     rsbench.figure("vvdd_powerup_v", powered)

@@ -218,5 +218,5 @@ W6.
        the far rows, which Magic does not extract.
      - moderate
      - Bitlines drawn wide enough for a 2 mV drop, estimated from the drawn width and length.
-     - doc/slice_layout.md: 1.22 mV on each line at 0.6 mA from the drawn metal. The function
-       rows on the extracted slice wait for the slice to go back into the macro (signoff/pending).
+     - doc/slice_layout.md: 1.83 mV on each line at 0.6 mA from the drawn metal. Every macro
+       bench, the function rows among them, simulates the extracted slice.

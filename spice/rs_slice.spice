@@ -26,25 +26,4 @@ xwdsw BL BLB WD WDB WDG VDD VSS rs_wdsw
 xwr BL BLB DIN WEN VDD VSS rs_writedrv
 xsa BL BLB SAE SAO SAOB VDD VSS rs_senseamp
 
-* WIRE LOADS
-* About 70 um of metal per bitline over 16 cells and the column blocks, 0.17 fF/um with the neighbour line.
-CwBL BL VSS 12f
-CwBLB BLB VSS 12f
-* About 5 um of word line metal per slice, 0.2 fF/um.
-CwWL0 WL0 VSS 1f
-CwWL1 WL1 VSS 1f
-CwWL2 WL2 VSS 1f
-CwWL3 WL3 VSS 1f
-CwWL4 WL4 VSS 1f
-CwWL5 WL5 VSS 1f
-CwWL6 WL6 VSS 1f
-CwWL7 WL7 VSS 1f
-CwWL8 WL8 VSS 1f
-CwWL9 WL9 VSS 1f
-CwWL10 WL10 VSS 1f
-CwWL11 WL11 VSS 1f
-CwWL12 WL12 VSS 1f
-CwWL13 WL13 VSS 1f
-CwWL14 WL14 VSS 1f
-CwWL15 WL15 VSS 1f
 .ends rs_slice

@@ -17,7 +17,7 @@ def kit_cells():
 def test_macro_benches_list_every_kit_cell():
     config = tomllib.loads((ROOT / "signoff" / "retsnap.toml").read_text())
     benches = {bench["name"]: bench for bench in config["bench"]}
-    wanted = kit_cells() | set(config["library"]["cells"])
+    wanted = kit_cells() | set(config["library"]["cells"]) | {cell["name"] for cell in config.get("cell", [])}
     for name in MACRO_BENCHES:
         listed = set(benches[name]["cell"])
         assert wanted <= listed, f"{name} lacks {sorted(wanted - listed)}"

@@ -27,18 +27,45 @@ def test_undecided_lines_cover_every_cell():
     assert lines[-1] == "print undecided"
 
 
-def test_device_draws_read_from_log():
-    text = "".join(f"@m.{device}[delvto] = {-0.01 * index:.6e}\n" for index, device in enumerate(startup.DRAWN))
-    draws = startup.device_draws(text)
-    assert draws[startup.DRAWN[0]] == 0.0 and draws[startup.DRAWN[2]] == pytest.approx(-0.02)
+def schematic_corner(tmp_path):
+    where = rsbench.Corner("tt", 1.8, 25, "", tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    return rsbench.netlist_view(where, ".subckt rs_bitcell BL BLB WL VVDD VSS\n.ends\n")
 
 
-def test_device_draws_missing_or_garbled_fails():
-    lines = [f"@m.{device}[delvto] = 1e-3\n" for device in startup.DRAWN]
+def test_device_draws_read_from_log(tmp_path):
+    where = schematic_corner(tmp_path)
+    devices = startup.drawn(where)
+    text = "".join(f"@m.{device}[delvto] = {-0.01 * index:.6e}\n" for index, device in enumerate(devices))
+    draws = startup.device_draws(where, text)
+    assert draws[devices[0]] == 0.0 and draws[devices[2]] == pytest.approx(-0.02)
+    assert devices[1] == "xs0.xc0.xmpdl.msky130_fd_pr__nfet_01v8"
+
+
+def test_device_draws_missing_or_garbled_fails(tmp_path):
+    where = schematic_corner(tmp_path)
+    devices = startup.drawn(where)
+    lines = [f"@m.{device}[delvto] = 1e-3\n" for device in devices]
     with pytest.raises(rsmeas.MeasureError):
-        startup.device_draws("".join(lines[1:]))
+        startup.device_draws(where, "".join(lines[1:]))
     with pytest.raises(rsmeas.MeasureError):
-        startup.device_draws("".join(lines[:-1]) + f"@m.{startup.DRAWN[-1]}[delvto] = abc\n")
+        startup.device_draws(where, "".join(lines[:-1]) + f"@m.{devices[-1]}[delvto] = abc\n")
+
+
+def test_drawn_devices_found_in_the_flat_extraction():
+    netlist = Path(__file__).resolve().parent / "cases" / "rs_slice_flat.spice"
+    where = rsbench.Corner("tt", 1.8, 25, "", netlist.parent, netlist.parent / "header.spice", netlist)
+    where = rsbench.netlist_view(where, netlist.read_text())
+    assert where.flat
+    assert startup.drawn(where)[1:] == ["xs0.x139.msky130_fd_pr__nfet_01v8", "xs7.x201.msky130_fd_pr__nfet_01v8",
+                                        "xs15.x305.msky130_fd_pr__pfet_01v8"]
+
+
+def test_drawn_device_missing_from_the_extraction_fails(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt rs_slice WL0\nX1 xc0_qb xc0_q VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15\n.ends\n")
+    where = rsbench.netlist_view(rsbench.Corner("tt", 1.8, 25, "", tmp_path, tmp_path / "header.spice", netlist), netlist.read_text())
+    with pytest.raises(rsmeas.MeasureError):
+        startup.drawn(where)
 
 
 def test_ramp_grid_steps_through_ramp_and_after():

@@ -1,6 +1,6 @@
 # Column slice layout
 
-The slice is drawn by `layout/rs_slice.tcl` in Magic under the kit's ordinary logic rules, and `make layout` writes `build/layout/rs_slice.gds` with the LVS schematic `build/slice/rs_slice.spice` (spice/rs_slice.spice without its estimated wire capacitors, plus the xschem leaf cells). `make picture` renders `doc/rs_slice.png` from the GDS with KLayout. The picture shows the slice lying on its side in two halves, the periphery above and the array below, with the bottom edge of the slice on the left. Block extents come from the layout script, which writes them beside the GDS. The slice is 3.0 um wide and 151.6 um tall (454.7 um²), so 16 slices abut side by side into a 48 um wide array. The weak-detect switches take 57.5 um of that height.
+The slice is drawn by `layout/rs_slice.tcl` in Magic under the kit's ordinary logic rules, and `make layout` writes `build/layout/rs_slice.gds` with the LVS schematic `build/slice/rs_slice.spice` (spice/rs_slice.spice plus the xschem leaf cells). `signoff/retsnap.toml` lists the slice with its layout, so every macro bench simulates its Magic extraction in place of the schematic. `make picture` renders `doc/rs_slice.png` from the GDS with KLayout. The picture shows the slice lying on its side in two halves, the periphery above and the array below, with the bottom edge of the slice on the left. Block extents come from the layout script, which writes them beside the GDS. The slice is 3.0 um wide and 151.6 um tall (454.7 um²), so 16 slices abut side by side into a 48 um wide array. The weak-detect switches take 57.5 um of that height.
 
 ![Column slice](rs_slice.png)
 
