@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Each block's shortest bench at the crossing corners of benches/crossings/crossings.toml,
+# Each block's shortest bench at the crossing corners of benches/crossings/corners.toml,
 # one run folder a run. Too long for CI; the table it prints is kept in doc/crossings.md.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
@@ -16,6 +16,7 @@ rs_header:startup:crossings
 rs_senseamp:sa_offset:crossings
 read_path:access:crossings
 screen:screen:crossings
+rs_slice:slice_access:slice_crossings
 "}
 mkdir -p "$OUT"
 

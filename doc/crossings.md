@@ -3,7 +3,7 @@
 The locked corners pair slow devices with low supply and cold, and fast devices with high
 supply and hot. The specification's ranges also allow the crossings, so each block's shortest
 bench is run once, outside CI, at two more corners defined in
-`benches/crossings/crossings.toml`:
+`benches/crossings/corners.toml`:
 
 | Corner | Devices | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
