@@ -5,9 +5,9 @@ import rsmeas
 from rsbench import Cycle
 
 ROW = 9
-# Eleven cycles cover about 200 ns after release. A wake-up later than that reads as a
-# failure, which is stricter than the limit, and keeps the bench short.
-CYCLES = 11
+# Eight cycles cover 140 ns after release, twice the wake-up seen at any corner. A wake-up
+# later than that reads as a failure, which is stricter than the limit, and keeps the bench short.
+CYCLES = 8
 
 
 def one_release(where, phase):
