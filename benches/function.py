@@ -14,7 +14,7 @@ BRIDGE_ROW, BRIDGE_BIT = 6, 9
 HALF = range(8)
 WAKE_CYCLES = 4
 # Clock-high time of a test cycle, the least that the datasheet states.
-TEST_HIGH = 100e-9
+TEST_HIGH = 120e-9
 
 
 # BRIDGE SEARCH

@@ -24,9 +24,10 @@ TEST_STEP = 40e-12
 SAE_DELAY = {"tt": 3.12e-9, "ss_cold": 4.96e-9, "ff_hot": 2.45e-9, "sf_cold": 4.65e-9, "fs_hot": 3.85e-9}
 SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
-# screen bench on the extracted slice. The step bound covers the pulse up to 5 ns after it, and
-# every run checks that TMR fell inside; another corner gets the whole clock-high time.
-TEST_END = {"tt": 45.8e-9, "ss_cold": 50.5e-9, "ff_hot": 47.9e-9, "sf_cold": 30.3e-9, "fs_hot": 95.6e-9}
+# screens of the function bench on the macro with the extracted slice, which end later than
+# those of the screen bench. The step bound covers the pulse up to 5 ns after it, and every run
+# checks that TMR fell inside; another corner gets the whole clock-high time.
+TEST_END = {"tt": 50.1e-9, "ss_cold": 55.0e-9, "ff_hot": 53.1e-9, "sf_cold": 31.9e-9, "fs_hot": 106.1e-9}
 TEST_AFTER = 5e-9
 
 

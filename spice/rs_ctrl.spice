@@ -97,14 +97,19 @@ xwddly4 wd_delay3 VSS VSS VDD VDD wd_delayed sky130_fd_sc_hd__dlygate4sd3_1
 xflip1 FROZEN VSS VSS VDD VDD flip1 sky130_fd_sc_hd__dlygate4sd3_1
 xflip2 flip1 VSS VSS VDD VDD flip2 sky130_fd_sc_hd__dlygate4sd3_1
 xflip3 flip2 VSS VSS VDD VDD flip_done sky130_fd_sc_hd__dlygate4sd3_1
-xtmr flip_done wd_delayed clock_late pd_n VSS VSS VDD VDD TMR sky130_fd_sc_hd__and4b_2
+
+* The end is held by the o21a feedback until clock_late falls. Once the rows
+* close the replica resets and FROZEN falls, and without the hold TMR opened
+* the rows again for about 2 ns at ff_hot.
+xflipend flip_done flip_end clock_late VSS VSS VDD VDD flip_end sky130_fd_sc_hd__o21a_1
+xtmr flip_end wd_delayed clock_late pd_n VSS VSS VDD VDD TMR sky130_fd_sc_hd__and4b_2
 
 * TEST DONE FLAG
 * TOK is clocked only when the flip time ends while clock_late is still high
 * in a test cycle.
 * It is cleared by PD and by a pulse at the start of every test, between WD
 * and wd_delayed, before any row can open.
-xtokclk flip_done clock_late test VSS VSS VDD VDD tok_clock sky130_fd_sc_hd__and3_1
+xtokclk flip_end clock_late test VSS VSS VDD VDD tok_clock sky130_fd_sc_hd__and3_1
 xtokclr wd_delayed WD VSS VSS VDD VDD tok_clear sky130_fd_sc_hd__and2b_1
 xtokrst tok_clear PD VSS VSS VDD VDD tok_reset_n sky130_fd_sc_hd__nor2_1
 xtokf tok_clock VDD tok_reset_n VSS VSS VDD VDD tok_q sky130_fd_sc_hd__dfrtp_1

@@ -43,7 +43,7 @@ Figures from the clean-clone run of `.ci/run` on 2026-12-23 (commit 8773a02), on
 schematic netlists: xschem leaf cells, SPICE levels above, estimated wire loads. The column
 slice is drawn and signed off on its own (below), but its extraction is not yet back in the
 macro, so no macro figure here is extracted. The clock ran at 50 MHz in every macro bench
-except power (10 MHz), and test cycles had a clock-high time of 100 ns.
+except power (10 MHz), and test cycles had a clock-high time of 120 ns.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|

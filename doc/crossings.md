@@ -16,7 +16,8 @@ moves only the kit cells' models, which include them.
 
 ## Results
 
-Schematic netlists, runs of 2026-12-23.
+Runs of 2026-12-23 by `make crossings`. The snm and sa_offset rows are on the schematic cells,
+and slice_access on the extracted slice of commit 6dea03e (`benches/crossings/slice_crossings.toml`).
 
 | Block | Bench | Corner | Row | Figure | Limit |
 |---|---|---|---|---|---|
@@ -24,7 +25,9 @@ Schematic netlists, runs of 2026-12-23.
 | rs_bitcell | snm | ff_hot_low | read_snm, worst of 64 x 4 cells | 294.0 mV | 60 mV or more |
 | rs_senseamp | sa_offset | ss_cold_high | sa_offset_sigma, 64 samples | 12.30 mV | 15 mV or less |
 | rs_senseamp | sa_offset | ff_hot_low | sa_offset_sigma, 64 samples | 12.31 mV | 15 mV or less |
+| rs_slice | slice_access | ss_cold_high | slice_access_time | 1.93 ns | 5 ns or less |
+| rs_slice | slice_access | ff_hot_low | slice_access_time | 2.07 ns | 5 ns or less |
 
-Not run yet at the crossings: hold, retention and startup (rs_header), access (the read path),
-screen (rs_wdsw, rs_wdref and the test pulse of rs_ctrl) and slice_access (the drawn slice).
-They stand in signoff/pending under crossings.
+Not run yet at the crossings: hold, retention and startup (rs_header), access (the read path)
+and screen (rs_wdsw, rs_wdref and the test pulse of rs_ctrl). They stand in signoff/pending
+under crossings.

@@ -71,7 +71,7 @@ From `signoff sim signoff/retsnap.toml screen --corner C` on the schematic netli
 
 At sf_cold the bridged cell flips while the rows open, since the start level is only 8 mV above the half-SNM edge there, so its level step is not a step at the frozen level. The header's sag stays under 50 mV at every corner.
 
-The least clock-high time of a test cycle is the time from CLK's rise to the end of the pulse at the slowest corner, 94.9 ns at fs_hot (the ramp to the freeze and the three-cell flip time). The datasheet should give 100 ns. The bench uses 120 ns for the long test cycle and 4 ns for the short one, which no corner can finish.
+The least clock-high time of a test cycle is the time from CLK's rise to the end of the pulse at the slowest corner. On the whole macro with the extracted slice it is 106.1 ns at fs_hot (50.1 at tt, 55.0 at ss_cold, 53.1 at ff_hot, 31.9 at sf_cold, from the screens of the function bench), which is later than on this column bench because the WDG ramp carries the wiring of sixteen drawn slices. The datasheet should give 120 ns, and both the function bench and this bench use 120 ns for the long test cycle and 4 ns for the short one, which no corner can finish.
 
 ## Mismatch
 
