@@ -71,3 +71,11 @@ The wiring capacitance below is the sum of every extracted capacitor on the net 
 | BLB | 69.2 | 42.7 | 9.7 | 14.5 | 4.0 | 8.1 |
 
 The wiring alone is still above the 40 fF budget for the whole line, against the 12 fF estimate of the schematic. The remainder has not been split by region. The terms left are the metal3 strap over the word lines and rails of 16 rows, the follower drain contacts and straps beside the VDD sources in six rows, and the 57.5 um of switch block that the line spans, which a shorter follower row would reduce. The earlier slice, with 15.5 um followers on WD, measured 44.4 fF and 44.7 fF.
+
+## In the macro
+
+Every macro bench of `signoff/retsnap.toml` simulates the extraction in place of the schematic slice, and its estimated wire loads are gone. The extra wiring moves the macro's timing, so the step bound's tables in benches/rsbench.py were taken again on the extracted slice:
+
+- SAE rises later after the clock edge, 3.12 ns at tt against 2.95 ns on the schematic, and 4.96 ns at ss_cold against 4.35 ns, from the access bench (the sixteen slices' SAE wiring on the buf_8).
+- The weak-detect pulse ends later, because WDG carries the wiring of sixteen slices: 50.1 ns after the clock edge at tt against 45.6 ns, and 106.1 ns at fs_hot against 95.1 ns, from the function bench's screens. Test cycles now keep CLK high for 120 ns (doc/failures/test-pulse-clock-high.md).
+- The supply current at tt is 63.0 uA against 45.5 uA on the schematic, over the 50 uA limit (doc/failures/supply-current-extracted.md).
