@@ -39,11 +39,12 @@ built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-23 (commit 8773a02), on the
-schematic netlists: xschem leaf cells, SPICE levels above, estimated wire loads. The column
-slice is drawn and signed off on its own (below), but its extraction is not yet back in the
-macro, so no macro figure here is extracted. The clock ran at 50 MHz in every macro bench
-except power (10 MHz), and test cycles had a clock-high time of 120 ns.
+Figures from the clean-clone run of `.ci/run` on 2026-12-23 (commit c468a83). Every macro bench
+simulates the column slice from its Magic extraction (capacitance only); the other blocks are
+schematic netlists (xschem leaf cells, SPICE levels above). The clock ran at 50 MHz in every
+macro bench except power (10 MHz), and test cycles had a clock-high time of 120 ns. The
+sign-off verdict was SIGNOFF OPEN for `retsnap.toml`, with exactly the rows of
+`signoff/pending` failing, and SIGNOFF PASS for `rs_slice.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -51,39 +52,41 @@ except power (10 MHz), and test cycles had a clock-high time of 120 ns.
 | bridged cell flips at 5/3 | 1 or more | 1 | 1 | 1 | 1 | 1 |
 | bridged cell flips at 3/5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | nominal cells flipped at 5/3 | 0 | 0 | 0 | 0 | 0 | 0 |
-| VVDD sag in a test pulse (mV) | 50 | 24.9 | 15.9 | 41.3 | 14.1 | 25.2 |
-| access, WL to SAO or SAOB (ns) | 5 | 1.22 | 2.13 | 0.93 | 1.87 | 1.53 |
+| VVDD sag in a test pulse (mV) | 50 | 26.3 | 16.8 | 40.9 | 14.4 | 26.8 |
+| access, WL to SAO or SAOB (ns) | 5 | 1.36 | 2.50 | 1.09 | 2.37 | 1.74 |
+| bitline split at SAE (mV) | 100 or more | 1573 | 1459 | 1749 | 1450 | 1398 |
 | read SNM, worst of 64 x 4 cells, worst corner (mV) | 60 | 281.9 at sf_cold | | | | |
 | sense amplifier offset sigma, 64 samples, worst corner (mV) | 15 | 12.52 at fs_hot | | | | |
 | hold SNM at code 100 (mV) | 120 | 397 | 445 | 241 | 336 | 199 |
-| VVDD at code 100 (V) | | 0.922 | 1.019 | 0.657 | 0.917 | 0.689 |
-| retention current, code 100 (nA) | 1000 (300 stretch) at ff_hot | 29.2 | 22.2 | 194.0 | 21.1 | 443.9 |
-| clamp start-up split (mV) | 20 | 0.002 | 0.031 | 0.000 | 0.017 | 0.000 |
-| wake-up to first correct read (ns) | 300 | 68.4 | 70.4 | 67.6 | 70.0 | 69.2 |
-| supply current, 10 MHz R/W (uA) | 50 at tt | 45.5 | | | | |
-| stretch: bridged cell at 75% flagged | 1 or more | 1 | 0 | 1 | 1 | 0 |
+| VVDD at code 100 (V) | | 0.922 | 1.019 | 0.658 | 0.917 | 0.689 |
+| retention current, code 100 (nA) | 1000 (300 stretch) at ff_hot | 29.2 | 22.2 | 194.0 | 21.1 | 443.8 |
+| clamp start-up split (mV) | 20 | 0.006 | 0.000 | 0.000 | 0.002 | 0.000 |
+| wake-up to first correct read (ns) | 300 | 68.6 | 70.7 | 67.8 | 70.3 | 69.3 |
+| supply current, 10 MHz R/W (uA) | 50 at tt | 60.4 (unmet) | | | | |
+| stretch: bridged cell at 75% flagged | 1 or more | 0 | 0 | 0 | 0 | 0 |
 | stretch: nominal flips in the 75% screen | 0 | 0 | 0 | 0 | 0 | 0 |
 
 | Screen bench row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| frozen level in the window (%) | 40 to 90 | 43.8 | 61.3 | 80.0 | 52.5 | 50.2 |
+| frozen level in the window (%) | 40 to 90 | 43.8 | 61.1 | 80.0 | 52.7 | 50.1 |
 | replica against array level (mV) | 2 | 1.68 | 1.37 | 2.69 | 0.98 | 3.94 |
-| overshoot after FROZEN (mV) | 3 | 2.48 | 0.01 | 0.01 | 0.03 | 2.09 |
+| overshoot after FROZEN (mV) | 3 | 2.47 | 0.01 | 0.01 | 0.03 | 2.07 |
 | TOK, long and short clock-high time | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| bridged cell flips at 3/5 (column) | 0 | 0 | 0 | 1 | 0 | 0 |
+| bridged cell flips at 3/5 (column) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The screen rows of the project's own come from the `screen` bench on one array column, the
-replica and the header with the whole test current. The whole-macro function bench meets
-function_corners and every detect row at every corner, while the column bench still lets the
-half-SNM cell flip at 3/5 at ff_hot. The replica also sits 2.69 and 3.94 mV from the array column at ff_hot and
+The screen rows of the project's own come from the `screen` bench on one extracted slice, a
+schematic nominal column standing in for the other fourteen, the replica and the header with
+the whole test current. The replica sits 2.69 and 3.94 mV from the array column at ff_hot and
 fs_hot (2 mV allowed), and its flip level has a mismatch sigma of 7.27 mV at tt (2 mV
-allowed). These three stand in `signoff/pending` with their causes (doc/screen.md).
+allowed). The supply current is over its limit with the extracted slice (45.5 uA on the
+schematic with estimated wire), and the 75% stretch screen flags the bridged cell at no corner
+(it did at tt, ff_hot and sf_cold on the schematic slice). These stand in `signoff/pending` or
+are reported as they stand, with their causes in doc/screen.md and
+doc/failures/supply-current-extracted.md.
 
 The drawn slice (`signoff/rs_slice.toml`) is DRC clean and matches its schematic, and its
-access time on the extraction is 1.99 ns at tt, 3.39 at ss_cold, 1.39 at ff_hot, 3.07 at
-sf_cold and 2.28 at fs_hot (doc/slice_layout.md). A trial run of the supply-current bench with
-the extracted slice in the macro drew 71.8 uA at tt, over the limit, which is why the slice is
-not yet back in the macro. CPU time per bench is in doc/ci_time.md.
+access time on the extraction alone is 1.99 ns at tt, 3.39 at ss_cold, 1.38 at ff_hot, 3.07 at
+sf_cold and 2.28 at fs_hot (doc/slice_layout.md). CPU time per bench is in doc/ci_time.md.
 
 ## Setting up
 

@@ -46,28 +46,28 @@ The window edges are measured on two rs_bitcell with both bitlines forced by the
 
 ## Results
 
-From `signoff sim signoff/retsnap.toml screen --corner C` on the schematic netlists (xschem leaf cells, SPICE levels above, estimated wire loads), commit of this note, run folders build/signoff/retsnap.sim.screen (tt) and build/signoff/screen_C for the other corners. Levels are the mean of a pair, splits are BLB - BL, and the window edges are taken at x0's split, VVDD and word-line level at the freeze.
+From the `screen` bench in the clean-clone CI run of commit c468a83, with the column slice (xcol) simulated from its Magic extraction and the other blocks on their schematic netlists. Levels are the mean of a pair, splits are BLB - BL, and the window edges are taken at x0's split, VVDD and word-line level at the freeze.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| nominal edge (V) | 0.7146 | 0.5821 | 0.8397 | 0.7033 | 0.5124 |
-| half-SNM edge (V) | 0.7906 | 0.6231 | 0.9038 | 0.7399 | 0.5908 |
+| nominal edge (V) | 0.7146 | 0.5821 | 0.8395 | 0.7032 | 0.5124 |
+| half-SNM edge (V) | 0.7905 | 0.6232 | 0.9036 | 0.7398 | 0.5908 |
 | window (mV) | 75.9 | 41.1 | 64.1 | 36.6 | 78.4 |
-| frozen level (V) | 0.7479 | 0.6072 | 0.8909 | 0.7225 | 0.5517 |
-| level_position_pct (40 to 90) | 43.8 | 61.3 | 80.0 | 52.5 | 50.2 |
-| split at the freeze (mV) | 36.0 | 29.8 | 43.6 | 32.2 | 39.1 |
+| frozen level (V) | 0.7478 | 0.6072 | 0.8908 | 0.7225 | 0.5517 |
+| level_position_pct (40 to 90) | 43.8 | 61.1 | 80.0 | 52.7 | 50.1 |
+| split at the freeze (mV) | 36.0 | 29.7 | 43.5 | 32.2 | 39.1 |
 | replica_gap_mv (2 or less) | 1.68 | 1.37 | 2.69 | 0.98 | 3.94 |
-| overshoot_mv (3 or less) | 2.48 | 0.010 | 0.007 | 0.027 | 2.09 |
-| level ramp at the freeze (mV/ns) | 3.19 | 1.90 | 4.60 | 2.64 | 1.16 |
-| rows open to FROZEN (ns) | 40.6 | 45.0 | 44.0 | 23.0 | 89.1 |
-| CLK rise to pulse end (ns) | 45.5 | 50.2 | 47.6 | 30.2 | 94.9 |
-| level step at the bridged flip (mV) | 1.67 | 6.82 | 0.46 | see below | -1.41 |
-| split step at the bridged flip (mV) | 27.6 | 15.8 | 27.1 | 22.0 | 19.2 |
+| overshoot_mv (3 or less) | 2.466 | 0.011 | 0.007 | 0.027 | 2.072 |
+| level ramp at the freeze (mV/ns) | 3.16 | 1.88 | 4.62 | 2.62 | 1.15 |
+| rows open to FROZEN (ns) | 40.9 | 45.3 | 44.4 | 23.1 | 89.8 |
+| CLK rise to pulse end (ns) | 45.9 | 50.6 | 48.0 | 30.5 | 95.7 |
+| level step at the bridged flip (mV) | 1.83 | 6.88 | 0.17 | see below | -0.92 |
+| split step at the bridged flip (mV) | 28.6 | 16.1 | 28.2 | 12.8 | 21.4 |
 | minority cells of the bridged column flipped | 0 | 0 | 0 | 0 | 0 |
-| VVDD sag in the pulse (mV) | 24.9 | 15.7 | 38.7 | 13.9 | 25.2 |
+| VVDD sag in the pulse (mV) | 24.9 | 15.8 | 38.8 | 13.9 | 25.3 |
 | tok / tok_short | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
 | 5/3: bridged flip / nominal flips | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
-| 3/5: bridged flip / nominal flips | 0 / 0 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 |
+| 3/5: bridged flip / nominal flips | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 
 At sf_cold the bridged cell flips while the rows open, since the start level is only 8 mV above the half-SNM edge there, so its level step is not a step at the frozen level. The header's sag stays under 50 mV at every corner.
 
@@ -82,11 +82,12 @@ A scratch run of 16 single cells at tt with forced bitlines (one seed) gave a fl
 
 ## Open items
 
-- ff_hot: the half-SNM cell also flips at 3/5 (bridged_flip_35 = 1). The frozen level sits at 80% there, and the 43 mV split that the ratio gives does not protect a supported half-SNM cell at that level. A narrower link or stronger keepers widen the split, and the replica could sit lower at ff_hot, but neither was run.
+- The half-SNM cell held at 3/5 at ff_hot on this bench with the extracted slice, in a run made before the pulse-end fix (doc/failures/tmr-reopen-after-freeze.md) as well as in the CI run. On the schematic slice it had flipped there with the level frozen at 80% of the window. The extraction and the wider spacing of the step-bound corners came in together and were not run apart, so which of them cleared it is not known.
+- The 75% stretch screen (detect75) flags the bridged cell at no corner in the same CI run. On the schematic slice it flagged it at tt, ff_hot and sf_cold.
 - replica_gap_mv is 2.69 at ff_hot and 3.94 at fs_hot against 2. The three extra BL-side access copies of the weak cell load only the replica's BL, and the replica's reset and precharge devices have no counterpart in an array column.
 - The replica's mismatch sigma is 7.27 mV against 2 mV (above).
-- level_position_pct spreads from 44% (tt) to 80% (ff_hot) on the schematic without mismatch, so little room is left at either end.
+- level_position_pct spreads from 44% (tt) to 80% (ff_hot) without mismatch, so little room is left at either end.
 - The followers grew from 15.5 to 60 um a line, which adds junction and overlap capacitance to every bitline. On the schematic the access time at tt stayed at 1.22 ns, while the supply current at tt rose from 38.3 to 45.5 uA (limit 50), in the clean-clone CI run of 2026-12-23.
 - The replica cells sit on VVDD and add about 64 cells' leakage (a quarter of the array) in power-down. The power-down benches now carry rs_wdref, and the retention current at ff_hot rose from 162.6 to 194.0 nA (limit 1000, stretch 300) in the same CI run.
 - With PCHB rising with WD, WDG rising to VDD lifts the floating array pairs to about 2.27 V at tt before the rows open. No cell was disturbed by it at any corner, but the pairs then sit 0.47 V above VDD for about 2 ns.
-- On the whole macro the function bench met function_corners and every detect row at all five corners in the same CI run, the 3/5 screen at ff_hot included. The column bench's miss there does not show on the macro, and why is not known yet; the column bench stands in for fourteen columns by current sources. The screens on the whole macro with mismatch (`make mismatch`) have not been run.
+- On the whole macro the function bench met function_corners and every detect row at all five corners in the CI run of commit c468a83, on the extracted slice.

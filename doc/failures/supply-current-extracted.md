@@ -1,6 +1,6 @@
 # Supply current over the limit with the extracted slice
 
-With the schematic slice and its estimated 12 fF of wire on each bitline, the power bench drew 45.5 uA at tt (CI run of commit 8773a02). The first extracted slice put 69.8 fF of wiring on BL and 69.2 fF on BLB, and the macro with it drew 71.8 uA. After the bitlines were redrawn on metal3 alone (43.3 and 42.7 fF), the macro draws 63.0 uA (`signoff sim signoff/retsnap.toml power --corner tt` on the extracted slice), against the 50 uA limit. The row stands in signoff/pending.
+With the schematic slice and its estimated 12 fF of wire on each bitline, the power bench drew 45.5 uA at tt (CI run of commit 8773a02). The first extracted slice put 69.8 fF of wiring on BL and 69.2 fF on BLB, and the macro with it drew 71.8 uA. After the bitlines were redrawn on metal3 alone (43.3 and 42.7 fF), the macro drew 63.0 uA (`signoff sim signoff/retsnap.toml power --corner tt` on the extracted slice, before the step-bound tables were taken again), and 60.4 uA in the CI run of commit c468a83, against the 50 uA limit. The two runs differ in where the step-bound corners fall around each read and in the o21a that now holds the end of the test pulse, which switches with clock_late in every cycle and can only add current. The 4% between them was not traced further, and the step check of the power bench is what tests it. The row stands in signoff/pending.
 
 ## Where the current goes
 
