@@ -28,6 +28,16 @@ and slice_access on the extracted slice of commit 6dea03e (`benches/crossings/sl
 | rs_slice | slice_access | ss_cold_high | slice_access_time | 1.93 ns | 5 ns or less |
 | rs_slice | slice_access | ff_hot_low | slice_access_time | 2.07 ns | 5 ns or less |
 
-Not run yet at the crossings: hold, retention and startup (rs_header), access (the read path)
-and screen (rs_wdsw, rs_wdref and the test pulse of rs_ctrl). They stand in signoff/pending
-under crossings.
+| rs_bitcell, rs_header | hold | ss_cold_high | hold_snm_retention | 458.9 mV | 120 mV or more |
+| rs_bitcell, rs_header | hold | ff_hot_low | hold_snm_retention | 220.7 mV | 120 mV or more |
+| rs_header | retention | ss_cold_high | retention_current, code 100 | 30.6 nA | 1000 nA (300 stretch) |
+| rs_header | retention | ff_hot_low | retention_current, code 100 | 179.1 nA | 1000 nA (300 stretch) |
+| rs_header | retention | ss_cold_high / ff_hot_low | trim step, trim range | 20.7, 163.9 / 25.2, 197.7 mV | 15, 150 mV or more |
+| rs_header | startup | ss_cold_high | clamp_startup | 0.009 mV | 20 mV or less |
+| rs_header | startup | ff_hot_low | clamp_startup | 0.0004 mV | 20 mV or less |
+| read path | access | ss_cold_high | access_time | 1.43 ns | 5 ns or less |
+| read path | access | ff_hot_low | access_time | 1.57 ns | 5 ns or less |
+| screen | screen | ss_cold_high | every screen row | all met (level at 41.0%, replica gap 1.34 mV) | |
+| screen | screen | ff_hot_low | screen_replica_gap | 2.54 mV (missed) | 2 mV or less |
+
+The hold, retention, startup, access and screen rows are from runs on commit c468a83 with the extracted slice. At ff_hot_low the replica sits 2.54 mV from the array column, the same miss as at ff_hot and fs_hot, and every other screen row is met there. No block stopped working at a crossing.

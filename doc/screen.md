@@ -80,6 +80,21 @@ The `replica` bench forces the replica pair of rs_wdref around a falling level (
 A scratch run of 16 single cells at tt with forced bitlines (one seed) gave a flip-level sigma of 33 mV for one array cell, about half the tt window. The flip at a low level is set mostly by the q side (access against the 0.42 um pull-up), whose mismatch the read SNM butterfly at full bitlines hardly sees. Eight copies bring the replica to 7.3 mV, and 2 mV would take about 270 copies. The same spread also means that unbridged cells with ordinary mismatch reach the frozen level, which the recorded screen run on the whole macro with mismatch must count.
 
 
+### Whole macro with mismatch
+
+`signoff sim -j 2 --out build/mismatch benches/mismatch/mismatch.toml screen_mc` (the command of `make mismatch` with two jobs, commit c468a83, extracted slice) ran the 5/3 and 3/5 screens of the function bench with the kit's mismatch, three fixed seeds at tt and fs_hot. The bridged cell was flagged at 5/3 and held at 3/5 in all six, but unbridged cells flipped in every one:
+
+| Sample | 5/3 bridged / other flips | 3/5 bridged / other flips |
+|---|---|---|
+| tt 1 | 1 / 4 | 0 / 6 |
+| tt 2 | 1 / 16 | 0 / 13 |
+| tt 3 | 1 / 1 | 0 / 3 |
+| fs_hot 1 | 1 / 4 | 0 / 4 |
+| fs_hot 2 | 1 / 15 | 0 / 12 |
+| fs_hot 3 | 1 / 2 | 0 / 2 |
+
+With mismatch the screen rejects good dies. This is the spread seen on single cells above (a flip-level sigma of about 33 mV, half the tt window) together with the replica's own 7.3 mV sigma, so the level must sit lower in the window or the window must widen before the screen can pass a die with ordinary mismatch.
+
 ## Open items
 
 - The half-SNM cell held at 3/5 at ff_hot on this bench with the extracted slice, in a run made before the pulse-end fix (doc/failures/tmr-reopen-after-freeze.md) as well as in the CI run. On the schematic slice it had flipped there with the level frozen at 80% of the window. The extraction and the wider spacing of the step-bound corners came in together and were not run apart, so which of them cleared it is not known.
