@@ -264,30 +264,57 @@ def _pwl(points, vdd):
     return "pwl(" + " ".join(words) + ")"
 
 
-# After a breakpoint ngspice restarts at a tenth of the gap to the next one and at most doubles
-# each step, so no step between corners spaced G apart is longer than about 0.54 G. Corners
-# spaced 1.8 times the bound keep every step within it, at about half the points of corners
-# spaced at the bound itself.
-GAP_PER_STEP = 1.8
+# STEP BOUND
+# Inside a window a capacitor driven by a sine and another driven by the cosine hold the step by
+# ngspice's truncation-error control. With 0.1 V of swing on 0.9 V the step came to at most 0.36
+# of the sine's period, so the period is set to 1 / SINE_SPEED bounds and steps come to about
+# 0.9 of the bound. Corners of a PWL did the same job before, but ngspice restarts at a tenth of
+# the gap after each corner, which made about four points a gap and twice the points of this.
+SINE_SPEED = 0.40
+GATE_LEAD = 20e-12
 
 
-def breakpoints(windows, step, scale=1.0):
-    """A source whose corners fall inside each window, which bounds the transient's step there
-    to step while leaving it free elsewhere. A window (start, stop, own) takes its own step;
-    every step is multiplied by scale."""
-    times = []
+def step_bound(windows, step, scale=1.0):
+    """Sources that hold the transient's step inside each window to step and leave it free
+    elsewhere. A window (start, stop, own) takes its own step; every step is multiplied by scale."""
+    groups = {}
     for window in sorted(windows):
         start, stop = window[:2]
-        spacing = (window[2] if len(window) > 2 else step) * scale * GAP_PER_STEP
-        count = int((stop - start) / spacing + 1e-6) + 1
-        times += [start + index * spacing for index in range(count) if not times or start + index * spacing > times[-1]]
-    if not times:
-        return []
-    points = [f"{when:.6g} {1e-3 * (index % 2):g}" for index, when in enumerate(times)]
-    lines = ["* STEP BOUND", "vbreak nbreak 0 pwl(0 0"]
-    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    lines[-1] += ")"
-    return lines + ["rbreak nbreak 0 1g"]
+        bound = (window[2] if len(window) > 2 else step) * scale
+        spans = groups.setdefault(bound, [])
+        if spans and start - GATE_LEAD <= spans[-1][1] + GATE_LEAD:
+            spans[-1][1] = max(spans[-1][1], stop)
+        else:
+            spans.append([start, stop])
+    lines = ["* STEP BOUND"] if groups else []
+    for number, (bound, spans) in enumerate(sorted(groups.items())):
+        corners = ["0 0"]
+        for start, stop in spans:
+            if start - GATE_LEAD > 0:
+                corners += [f"{start - GATE_LEAD:.10g} 0", f"{start - GATE_LEAD / 2:.10g} 1"]
+            else:
+                corners = ["0 1"]
+            corners += [f"{stop + GATE_LEAD / 2:.10g} 1", f"{stop + GATE_LEAD:.10g} 0"]
+        lines.append(f"vgate{number} gate{number} 0 pwl(")
+        lines += ["+ " + " ".join(corners[index:index + 8]) for index in range(0, len(corners), 8)]
+        lines.append("+ )")
+        speed = f"{2 * SINE_SPEED / bound:.6g} * pi"
+        lines += [f"bsine{number} sine{number} 0 v = 0.9 + 0.1 * v(gate{number}) * sin({speed} * time)",
+                  f"bcosine{number} cosine{number} 0 v = 0.9 + 0.1 * v(gate{number}) * cos({speed} * time)",
+                  f"csine{number} sine{number} 0 1p", f"ccosine{number} cosine{number} 0 1p"]
+    return lines
+
+
+def longest_step(time, windows, step, scale=1.0):
+    """Longest step that overlaps a window, as a share of that window's bound."""
+    worst = 0.0
+    for window in windows:
+        start, stop = window[:2]
+        bound = (window[2] if len(window) > 2 else step) * scale
+        for earlier, later in zip(time, time[1:]):
+            if later > start and earlier < stop:
+                worst = max(worst, (later - earlier) / bound)
+    return worst
 
 
 def pin_waves(macro, initial_pd=0):
@@ -332,7 +359,7 @@ def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
     lines.append("xr vdd vddm 0 " + " ".join(pin.lower() for pin in pins) + " retsnap")
     lines += macro.extra
     windows = macro.decisions(window or read_window(where.name), test_end(where.name))
-    lines += breakpoints(windows, DECISION_STEP, step_scale())
+    lines += step_bound(windows, DECISION_STEP, step_scale())
     lines += [analysis]
     return "\n".join(lines)
 
@@ -366,6 +393,10 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
                "quit", ".endc"]
     ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves, window))
     found = read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
+    windows = macro.decisions(window, test_end(where.name))
+    longest = longest_step(found[vectors[0]][0], windows, DECISION_STEP, scale)
+    if longest > 1:
+        raise rsmeas.MeasureError(f"a step inside a decision window came to {longest:.3g} times its bound")
     try:
         check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], test_end(where.name))
     except Unbounded as error:
@@ -414,20 +445,23 @@ def cell_nodesets(where, prefix, high, words=pattern_word, hold_low=False):
     return lines
 
 
-def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=False):
+def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=False, klu=False):
     """Header and 16 slices as in power-down: bitlines floating, every control at its power-down level.
 
     The header's own VDD is fed from vhdr, so the retention current is I(vvddm) + I(vhdr). With
     ramp, every supply rises from 0 over that many seconds and PD follows the supply. With
     mismatch, the kit's mismatch is switched on with the seed of signoff's header, and every
-    deck built here draws the same devices because the instances keep one order.
+    deck built here draws the same devices because the instances keep one order. KLU serves the
+    power-up, which has no operating point: at tt it took 7 CPU minutes with KLU and was
+    unfinished after 9 without. An operating point is slower with it (58 s against 51 s at tt),
+    and with mismatch at ff_hot it fell into gmin stepping and took 10 minutes against 2.
     """
     def supply(name, node):
         if ramp:
             return f"{name} {node} 0 pwl(0 0 {ramp:.4g} {where.vdd})"
         return f"{name} {node} 0 {{vdd}}"
 
-    lines = [includes(where, ["rs_slice"])]
+    lines = [includes(where, ["rs_slice"])] + ([".option klu"] if klu else [])
     if mismatch:
         lines.append(".param mc_mm_switch=1")
     lines += [supply("vvddm", "vddm"), supply("vhdr", "vddh"), supply("vvdd", "vdd"), supply("vdrv", "vdrv")]

@@ -166,11 +166,15 @@ def column_deck(where, timeline, zeros, bridge, step, analysis):
         one = row >= 5
         states.append(f"v(xref.q{row})={where.vdd if one else 0} v(xref.qb{row})={0 if one else where.vdd}")
     lines += [".ic " + " ".join(states[index:index + 4]) for index in range(0, len(states), 4)]
-    end = rsbench.test_end(where.name)
-    windows = [(rise, rise + min(high + 2e-9, end or high + 2e-9)) for rise, high in timeline.tests]
-    lines += rsbench.breakpoints(windows, step)
+    lines += rsbench.step_bound(test_windows(where, timeline), step)
     lines.append(analysis)
     return "\n".join(lines)
+
+
+def test_windows(where, timeline):
+    """Spans of the test pulses whose step is bounded, up to the corner's pulse end."""
+    end = rsbench.test_end(where.name)
+    return [(rise, rise + min(high + 2e-9, end or high + 2e-9)) for rise, high in timeline.tests]
 
 
 def wave_names(where):
@@ -186,6 +190,9 @@ def run_column(where, timeline, zeros, bridge, step, tag):
                f"tran 10p {timeline.stop:.6g} 0 0.5n", f"wrdata {tag}.dat {wanted}", "quit", ".endc"]
     rsbench.ngspice(where, tag, column_deck(where, timeline, zeros, bridge, step, "\n".join(control)))
     waves = rsbench.read_single(where.folder / f"{tag}.dat", names, timeline.stop)
+    longest = rsbench.longest_step(waves[names[0]][0], test_windows(where, timeline), step)
+    if longest > 1:
+        raise rsmeas.MeasureError(f"a step inside a test pulse came to {longest:.3g} times its bound")
     end = rsbench.test_end(where.name)
     for rise, high in timeline.tests:
         if end is not None and high + 2e-9 > end:

@@ -8,7 +8,7 @@ import rsmeas
 # The clamp's reference takes up to 0.35 ms to rise at cold corners.
 RAMP = 10e-6
 STOP = 3e-3
-GRID = [(2 * RAMP, 20e-9), (0.5e-3, 500e-9)]     # (end, spacing) of the breakpoints
+BOUNDS = [(0.0, 2 * RAMP, 10e-9), (2 * RAMP, 0.5e-3, 250e-9)]     # (start, stop, largest step)
 # Devices whose threshold shifts show the draw: (slice, row, device) in three cells, and the header's input.
 DRAWN_CELLS = [(0, 0, "xmpdl"), (7, 9, "xmaxl"), (15, 15, "xmpur")]
 DRAWN_HEADER = "xhdr.xmpdin.msky130_fd_pr__nfet_01v8"
@@ -17,22 +17,16 @@ ROLES = {"xmpdl": ("nfet", "{cell}_qb", {"{cell}_q", "vss"}), "xmaxl": ("nfet", 
          "xmpur": ("pfet", "{cell}_q", {"{cell}_qb", "vvdd"})}
 
 
-def ramp_grid():
-    """Breakpoints at the spacings of GRID, through the ramp and the rise of VVDD after it.
+def ramp_bound():
+    """Step bound through the ramp and the rise of VVDD after it.
 
     A largest step as long as the ramp itself left the bias chain's nodes without a Newton
-    solution at tt (gear) and fs_hot (trapezoidal); with these breakpoints both converge.
-    The cells take their states by mismatch while VVDD climbs over the first 0.4 ms, and a
-    long trapezoidal step there can leave a cell at its metastable point (17 of 256 at ff_hot
-    with a breakpoint every 100 ns to 20 us only), so the grid runs on to 0.5 ms.
+    solution at tt (gear) and fs_hot (trapezoidal). The cells take their states by mismatch
+    while VVDD climbs over the first 0.4 ms, and a long trapezoidal step there can leave a cell
+    at its metastable point (17 of 256 at ff_hot when the bound ended at 20 us), so the bound
+    runs on to 0.5 ms.
     """
-    times, start = [0.0], 0.0
-    for end, spacing in GRID:
-        times += [start + index * spacing for index in range(1, round((end - start) / spacing) + 1)]
-        start = end
-    corners = [f"{when:.6g} {index % 2}" for index, when in enumerate(times)]
-    lines = ["vgrid grid 0 pwl("] + ["+ " + " ".join(corners[at:at + 8]) for at in range(0, len(corners), 8)]
-    return lines + ["+ )", "rgrid grid 0 1meg"]
+    return rsbench.step_bound(BOUNDS, BOUNDS[0][2])
 
 
 def drawn(where):
@@ -79,12 +73,15 @@ def main():
     # Every supply rises from 0 V with every node discharged and no operating point, so a dead
     # state shows. Gear's damping holds a cell at its metastable point once the step is long,
     # so trapezoidal steps are used.
-    control = ramp_grid() + [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+    control = ramp_bound() + [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
                              f"tran {STOP / 3000:.4g} {STOP:.4g} 0 {STOP / 300:.4g} uic", "wrdata startup.dat v(vvdd)"]
     control += rsbench.undecided_lines(where) + rsbench.word_lines(where) + draw_lines(where) + ["quit", ".endc"]
-    text = rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP, mismatch=True))
+    text = rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP, mismatch=True, klu=True))
     undecided = rsbench.read_undecided(text)
     time, vvdd = rsbench.read_single(where.folder / "startup.dat", ["vvdd"], STOP)["vvdd"]
+    longest = rsbench.longest_step(time, BOUNDS, BOUNDS[0][2])
+    if longest > 1:
+        raise rsmeas.MeasureError(f"a power-up step came to {longest:.3g} times its bound")
     up_ok, up_slope = rsmeas.settled(time, vvdd, STOP / 4, 1.0)
     powered = vvdd[-1]
 

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -51,23 +52,54 @@ def test_pattern_words_are_distinct():
     assert len({rsbench.pattern_word(row) for row in range(16)}) == 16
 
 
-def test_breakpoints_every_step_inside_windows_only():
-    lines = rsbench.breakpoints([(1e-9, 1.1e-9), (5e-9, 5.04e-9)], 20e-12)
-    words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("vbreak nbreak 0 pwl(", "").rstrip(")").split()
-    times = [float(word) for word in words[0::2]]
-    assert times[0] == 0.0
-    gap = 20e-12 * rsbench.GAP_PER_STEP
-    inside = times[1:]
-    assert inside == pytest.approx([1e-9 + index * gap for index in range(3)] + [5e-9, 5e-9 + gap])
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    assert rsbench.breakpoints([], 20e-12) == []
+def gates(lines):
+    """{bound: [start, stop, start, stop, ...]} read back from step_bound's sources."""
+    text = "\n".join(lines).replace("\n+ ", " ")
+    found = {}
+    for number, corners in re.findall(r"(?m)^vgate(\d+) \S+ 0 pwl\(([^)]*)\)", text):
+        words = corners.split()
+        points = list(zip(map(float, words[0::2]), map(float, words[1::2])))
+        spans = [0.0] if points[0][1] == 1 else []
+        for (earlier, low), (later, high) in zip(points, points[1:]):
+            if low != high:
+                spans.append(earlier if high else later)
+        speed = float(re.search(rf"(?m)^bsine{number} .* sin\((\S+) \* pi", text)[1]) / 2
+        found[round(rsbench.SINE_SPEED / speed, 15)] = spans
+    return found
 
 
-def test_breakpoints_merge_overlapping_windows():
-    lines = rsbench.breakpoints([(1e-9, 1.06e-9), (1.03e-9, 1.08e-9)], 20e-12)
-    words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("vbreak nbreak 0 pwl(", "").rstrip(")").split()
-    times = [float(word) for word in words[0::2]]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+def test_step_bound_gates_each_window_with_its_bound():
+    lines = rsbench.step_bound([(1e-9, 1.1e-9), (5e-9, 5.04e-9), (9e-9, 20e-9, 40e-12)], 20e-12)
+    lead = rsbench.GATE_LEAD
+    found = gates(lines)
+    assert sorted(found) == pytest.approx([20e-12, 40e-12])
+    assert found[min(found)] == pytest.approx([1e-9 - lead, 1.1e-9 + lead, 5e-9 - lead, 5.04e-9 + lead])
+    assert found[max(found)] == pytest.approx([9e-9 - lead, 20e-9 + lead])
+    assert rsbench.step_bound([], 20e-12) == []
+
+
+def test_step_bound_merges_close_windows_and_takes_the_scale():
+    lead = rsbench.GATE_LEAD
+    found = gates(rsbench.step_bound([(1e-9, 1.06e-9), (1.03e-9, 1.08e-9), (1.1e-9, 1.4e-9), (2e-9, 2.1e-9)], 20e-12, 0.5))
+    assert list(found) == pytest.approx([10e-12])
+    assert found[list(found)[0]] == pytest.approx([1e-9 - lead, 1.4e-9 + lead, 2e-9 - lead, 2.1e-9 + lead])
+
+
+def test_step_bound_from_the_start_of_the_run():
+    lines = rsbench.step_bound([(0.0, 20e-6, 10e-9), (20e-6, 0.5e-3, 270e-9)], 20e-12)
+    assert lines[2].startswith("+ 0 1 ")
+    found = gates(lines)
+    assert sorted(found) == pytest.approx([10e-9, 270e-9])
+    assert found[max(found)] == pytest.approx([20e-6 - rsbench.GATE_LEAD, 0.5e-3 + rsbench.GATE_LEAD])
+
+
+def test_longest_step_counts_only_steps_that_touch_a_window():
+    time = [0.0, 1e-9, 1.01e-9, 1.05e-9, 1.06e-9, 3e-9]
+    assert rsbench.longest_step(time, [(1.02e-9, 1.055e-9)], 20e-12) == pytest.approx(2.0)
+    assert rsbench.longest_step(time, [(1.052e-9, 1.058e-9)], 20e-12) == pytest.approx(0.5)
+    assert rsbench.longest_step(time, [(1.052e-9, 1.058e-9, 5e-12)], 20e-12) == pytest.approx(2.0)
+    assert rsbench.longest_step(time, [(1.052e-9, 1.058e-9)], 20e-12, 0.5) == pytest.approx(1.0)
+    assert rsbench.longest_step(time, [], 20e-12) == 0.0
 
 
 def test_long_test_cycle_stretches_the_clock():
@@ -144,18 +176,6 @@ def test_test_pulse_bound_ends_at_the_corner_estimate():
     assert whole == pytest.approx((macro.rise(0), macro.fall(0) + 1e-9, rsbench.TEST_STEP))
     (short,) = macro.decisions((2e-9, 3e-9), 50e-9)
     assert short == pytest.approx((macro.rise(0), macro.rise(0) + 50e-9, rsbench.TEST_STEP))
-
-
-def test_windows_take_their_own_step_and_the_scale():
-    def times(lines):
-        words = " ".join(line.lstrip("+ ") for line in lines[1:-1]).replace("vbreak nbreak 0 pwl(", "").rstrip(")").split()
-        return [float(word) for word in words[0::2]][1:]
-
-    gap = rsbench.GAP_PER_STEP
-    own = times(rsbench.breakpoints([(1e-9, 1.2e-9, 40e-12), (2e-9, 2.04e-9)], 20e-12))
-    assert own == pytest.approx([1e-9 + index * 40e-12 * gap for index in range(3)] + [2e-9, 2e-9 + 20e-12 * gap])
-    halved = times(rsbench.breakpoints([(1e-9, 1.08e-9, 40e-12)], 20e-12, 0.5))
-    assert halved == pytest.approx([1e-9 + index * 20e-12 * gap for index in range(3)])
 
 
 def test_test_pulse_ending_outside_its_bound_fails():

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -68,13 +69,12 @@ def test_drawn_device_missing_from_the_extraction_fails(tmp_path):
         startup.drawn(where)
 
 
-def test_ramp_grid_steps_through_ramp_and_after():
-    lines = startup.ramp_grid()
-    words = " ".join(line.lstrip("+ ") for line in lines[1:-2]).split()
-    times = [float(word) for word in words[0::2]]
-    assert times[0] == 0 and times[-1] == pytest.approx(startup.GRID[-1][0])
-    assert times[1] == pytest.approx(startup.GRID[0][1])
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+def test_ramp_bound_covers_ramp_then_rise():
+    text = "\n".join(startup.ramp_bound()).replace("\n+ ", " ")
+    assert "vgate0 gate0 0 pwl( 0 1 " in text
+    assert len(re.findall(r"(?m)^bsine\d ", text)) == 2
+    assert startup.BOUNDS[0][0] == 0 and startup.BOUNDS[0][1] == startup.BOUNDS[1][0] == 2 * startup.RAMP
+    assert startup.BOUNDS[0][2] < startup.BOUNDS[1][2]
 
 
 def test_words_read_from_log():

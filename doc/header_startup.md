@@ -8,7 +8,7 @@ The trim switches are static gates with no state of their own. The code on TRIM[
 
 The startup bench ramps every supply and pin from 0 V in 10 us with PD high and no operating point, runs to 3 ms, and compares the settled VVDD with the level reached on entry from active. Both halves switch on the kit's mismatch with the seed of signoff's header, and the deck keeps one instance order, so both draw the same devices. Each half prints the threshold shift of four devices (one in the header, three in the array), and the bench stops when they differ.
 
-On silicon the cells take their states by mismatch as VVDD climbs. VVDD rises to about 0.2 V during the ramp and reaches its level only after the clamp's reference has charged, within 0.4 ms at the hot corners. The bench therefore places a breakpoint every 20 ns through the ramp and for as long again after it, then every 500 ns up to 0.5 ms, and uses trapezoidal steps. The entry half stores the words that the power-up left, so both halves hold the same devices in the same states. It takes its operating point from the header's own point and those words, with `.option itl1=1000`, and checks it with a 100 us transient. Each half counts the cells whose nodes end less than 0.1 V apart (undecided_cells, entry_undecided_cells). A run with an undecided cell, or with VVDD still moving by more than 1 mV/ms at the end of either half, prints a split of 1000 mV.
+On silicon the cells take their states by mismatch as VVDD climbs. VVDD rises to about 0.2 V during the ramp and reaches its level only after the clamp's reference has charged, within 0.4 ms at the hot corners. The bench therefore bounds the step to 10 ns through the ramp and for as long again after it, then to 250 ns up to 0.5 ms (about the longest steps that the earlier grid of breakpoints every 20 ns and 500 ns allowed), and uses trapezoidal steps. The bound is the sine-driven one of the macro benches, and the run fails if a step in either span is longer. The entry half stores the words that the power-up left, so both halves hold the same devices in the same states. It takes its operating point from the header's own point and those words, with `.option itl1=1000`, and checks it with a 100 us transient. Each half counts the cells whose nodes end less than 0.1 V apart (undecided_cells, entry_undecided_cells). A run with an undecided cell, or with VVDD still moving by more than 1 mV/ms at the end of either half, prints a split of 1000 mV.
 
 | Corner | VVDD from power-up (V) | VVDD on entry (V) | Split (mV) | Undecided cells, power-up and entry | Run time, power-up and entry (min) | Row (20 mV) |
 |---|---|---|---|---|---|---|

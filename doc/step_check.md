@@ -14,3 +14,5 @@ The macro benches were rerun with every step bound halved (`RETSNAP_STEP=0.5`, `
 | power | ss_cold | 48.94 uA | 49.68 uA |
 
 Every count and every pass or fail is the same with the bound halved. The access time moves by up to 0.07 ns (3%), because the word line's rise lies outside the bounded read window and its crossing is interpolated over free steps. The WD-to-PCHB gap at ss_cold moves by 106 ps for the same reason, and stays positive. The supply current moves by up to 1.5%.
+
+These runs were made with the earlier bound, a PWL source with corners 1.8 bounds apart inside each window. The bound is now a sine-driven capacitor pair that holds steps to about 0.9 of the same bounds, and every run fails if a step touching a window is longer than its bound (doc/failures/latch-time-step.md). The step check has not been rerun with the new bound.

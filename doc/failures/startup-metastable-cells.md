@@ -6,4 +6,4 @@ The ramp deck had no mismatch, and every cell started discharged and exactly sym
 
 The same bench stopped at tt on a too-small time step at xhdr.r1 during the supply ramp, because its largest step was as long as the ramp itself. A breakpoint every 100 ns through the ramp and for as long again after it, with trapezoidal steps, made the ramp converge at every corner.
 
-The bench now switches on the kit's mismatch in both halves. With mismatch and the 100 ns grid, 17 cells at ff_hot were still undecided, because VVDD is still below 0.25 V when that grid ends at 20 us and climbs for another 0.4 ms, in steps of up to 10 us. A 20 ns grid to 20 us left none at ff_hot (0.6762 V), and the bench now also keeps a breakpoint every 500 ns up to 0.5 ms, which gave 0.6764 V. The entry half needed a change to its operating point with mismatch, described in its own note, and now stores the words that the power-up left.
+The bench now switches on the kit's mismatch in both halves. With mismatch and the 100 ns grid, 17 cells at ff_hot were still undecided, because VVDD is still below 0.25 V when that grid ends at 20 us and climbs for another 0.4 ms, in steps of up to 10 us. A 20 ns grid to 20 us left none at ff_hot (0.6762 V), and a breakpoint every 500 ns up to 0.5 ms gave 0.6764 V. The breakpoints have since given way to a step bound of 10 ns and 250 ns over the same spans, about the longest steps that they allowed. The entry half needed a change to its operating point with mismatch, described in its own note, and now stores the words that the power-up left.
