@@ -39,7 +39,7 @@ built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-23 (commit c468a83). Every macro bench
+Figures from the clean-clone run of `.ci/run` on 2026-12-23 (commit fc455b9). Every macro bench
 simulates the column slice from its Magic extraction (capacitance only); the other blocks are
 schematic netlists (xschem leaf cells, SPICE levels above). The clock ran at 50 MHz in every
 macro bench except power (10 MHz), and test cycles had a clock-high time of 120 ns. The
@@ -53,16 +53,16 @@ sign-off verdict was SIGNOFF OPEN for `retsnap.toml`, with exactly the rows of
 | bridged cell flips at 3/5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | nominal cells flipped at 5/3 | 0 | 0 | 0 | 0 | 0 | 0 |
 | VVDD sag in a test pulse (mV) | 50 | 26.3 | 16.8 | 40.9 | 14.4 | 26.8 |
-| access, WL to SAO or SAOB (ns) | 5 | 1.36 | 2.50 | 1.09 | 2.37 | 1.74 |
-| bitline split at SAE (mV) | 100 or more | 1573 | 1459 | 1749 | 1450 | 1398 |
+| access, WL to SAO or SAOB (ns) | 5 | 1.37 | 2.49 | 1.09 | 2.36 | 1.76 |
+| bitline split at SAE (mV) | 100 or more | 1573 | 1459 | 1749 | 1450 | 1406 |
 | read SNM, worst of 64 x 4 cells, worst corner (mV) | 60 | 281.9 at sf_cold | | | | |
 | sense amplifier offset sigma, 64 samples, worst corner (mV) | 15 | 12.52 at fs_hot | | | | |
 | hold SNM at code 100 (mV) | 120 | 397 | 445 | 241 | 336 | 199 |
 | VVDD at code 100 (V) | | 0.922 | 1.019 | 0.658 | 0.917 | 0.689 |
 | retention current, code 100 (nA) | 1000 (300 stretch) at ff_hot | 29.2 | 22.2 | 194.0 | 21.1 | 443.8 |
-| clamp start-up split (mV) | 20 | 0.006 | 0.000 | 0.000 | 0.002 | 0.000 |
+| clamp start-up split (mV) | 20 | 0.011 | 0.006 | 0.000 | 0.019 | 0.000 |
 | wake-up to first correct read (ns) | 300 | 68.6 | 70.7 | 67.8 | 70.3 | 69.3 |
-| supply current, 10 MHz R/W (uA) | 50 at tt | 60.4 (unmet) | | | | |
+| supply current, 10 MHz R/W (uA) | 50 at tt | 60.5 (unmet) | | | | |
 | stretch: bridged cell at 75% flagged | 1 or more | 0 | 0 | 0 | 0 | 0 |
 | stretch: nominal flips in the 75% screen | 0 | 0 | 0 | 0 | 0 | 0 |
 

@@ -1,37 +1,44 @@
 # CI time
 
-Run time of each bench in the clean-clone run of `.ci/run` on 2026-12-23 (commit c468a83), taken
+Run time of each bench in the clean-clone run of `.ci/run` on 2026-12-23 (commit fc455b9), taken
 from the first and last file times of every run folder under build/signoff/retsnap. Each run is
 one single-threaded ngspice job with its Python, and `make signoff` ran up to six jobs at once,
-since a whole-macro transient holds about 3.5 GB. The faults' reruns are given from the
-sign-off's own time for the faults group.
+since a whole-macro transient holds about 3.5 GB. The times are wall times of jobs sharing the
+machine, so a bench's figure moves by 10 to 20% between runs with no change to it.
 
-| Bench | Runs | Minutes, all runs | Longest run (min) | Previous run (commit 8773a02) |
+| Bench | Runs | Minutes, all runs | Longest run (min) | Previous run (commit c468a83) |
 |---|---|---|---|---|
-| function | 5 corners | 174 | 37.1 (fs_hot) | 186 |
-| startup | 5 corners | 53 | 11.8 | 38 |
-| retention | 5 corners | 48 | 12.6 | 40 |
-| wakeup | 5 corners | 37 | 9.2 | 57 |
-| screen | 5 corners | 22 | 5.8 | about 45 |
-| detect75 | 5 corners | 13 | 3.9 | 20 |
-| access | 5 corners | 12 | 2.6 | 11 |
-| snm | 64 samples at 5 corners | 9 | 0.05 | 9 |
-| hold | 5 corners | 6 | 2.3 | 5 |
-| sa_offset | 64 samples at 5 corners | 5 | 0.03 | 6 |
-| replica | 20 samples at tt | 5 | 0.2 | 5 |
-| power | tt | 4 | 3.8 | 3.6 |
-| faults | access at 5 corners under the SAE fault, snm under the bitcell fault | about 21 | | about 20 |
+| function | 5 corners | 170 | 34.6 | 174 |
+| wakeup | 5 corners | 40 | 9.9 | 37 |
+| retention | 5 corners | 48 | 13.7 | 48 |
+| startup | 5 corners | 29 | 7.2 | 53 |
+| screen | 5 corners | 15 | 3.5 | 22 |
+| access | 5 corners | 14 | 3.0 | 12 |
+| snm | 64 samples at 5 corners | 12 | 0.1 | 9 |
+| detect75 | 5 corners | 10 | 2.7 | 13 |
+| sa_offset | 64 samples at 5 corners | 8 | 0.03 | 5 |
+| hold | 5 corners | 8 | 2.6 | 6 |
+| replica | 20 samples at tt | 5 | 0.3 | 5 |
+| power | tt | 4 | 4.1 | 4 |
+| faults | SAE fault and bitcell fault, each a rerun of the benches it fails | 10 | 5.3 | about 21 (estimated) |
 
-The macro sign-off took 3983 s for its spec group and 4261 s for both configurations, about
-410 CPU minutes in all. That is still over the 30-minute aim and the 150-minute CPU aim, and on
+The macro sign-off took 3934 s for its spec group and 4267 s for both configurations, about
+380 CPU minutes in all. That is still over the 30-minute aim and the 150-minute CPU aim, and on
 a machine with two cores it would pass the 120 minutes that a CI run may take. It stands in
 signoff/pending as ci_time.
 
-Since the previous run, the step-bound corners are spaced 1.8 times the bound instead of at
-the bound (doc/failures/latch-time-step.md), which took the screen bench from about 45 to 22
-minutes. The wake-up bench runs eight cycles instead of eleven. The function bench gained
-less, because its test cycles now keep CLK high for 120 ns and its pulse-end windows grew with
-the extracted slice (up to 111 ns at fs_hot). The power-down benches (startup, retention) took
-longer too, and the run was not split to show why. The function
-bench is still most of it, and the next cuts are its march and screens on fewer cycles and a
-replica column with fewer devices.
+## Attempts
+
+- Step-bound corners spaced 1.8 times the bound, and the wake-up bench on eight cycles (commit c468a83): screen bench 45 to 22 minutes, total about 410.
+- Step bound by a sine-driven capacitor pair (doc/failures/latch-time-step.md), and the power-up of the start-up bench bounded the same way and solved with KLU (commit fc455b9). The function bench's time points fell by 22 to 30% at every corner (tt 22414 to 17374, fs_hot 28299 to 19768) and the start-up's power-up by 44% (8945 to 5026), yet the function bench's minutes hardly moved. The longer, even steps take more Newton iterations each than the short steps after a breakpoint, and the jobs shared the machine, so the two effects were not separated.
+
+## Where the time goes
+
+A whole-macro time point costs about 85 ms of one core at tt: about 5.4 Newton iterations, each
+a load of some 3000 BSIM4 devices and a KLU solve of 25,400 equations (ngspice's own accounting
+on a 0.5 us piece of the function bench, scratch run). The function bench takes about 17,000
+points a corner for its 103 cycles, so it cannot come under 150 minutes for five corners by step
+control alone. What is left to try is fewer cycles in the whole macro (the screens and the
+march on one half-array row set), the retention code levels from one deck, and the function
+bench's screens moved to the column bench with the march alone on the macro, which would need
+the locked function rows to be judged on both.
