@@ -317,6 +317,13 @@ def longest_step(time, windows, step, scale=1.0):
     return worst
 
 
+def check_steps(time, windows, step, scale=1.0, span="a decision window"):
+    """Fail a run in which a step that touches a window is longer than that window's bound."""
+    longest = longest_step(time, windows, step, scale)
+    if longest > 1:
+        raise rsmeas.MeasureError(f"a step inside {span} came to {longest:.3g} times its bound")
+
+
 def pin_waves(macro, initial_pd=0):
     """Levels of every input pin. Inputs change a quarter period before each rising edge."""
     setup = macro.period / 4
@@ -393,10 +400,7 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
                "quit", ".endc"]
     ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves, window))
     found = read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
-    windows = macro.decisions(window, test_end(where.name))
-    longest = longest_step(found[vectors[0]][0], windows, DECISION_STEP, scale)
-    if longest > 1:
-        raise rsmeas.MeasureError(f"a step inside a decision window came to {longest:.3g} times its bound")
+    check_steps(found[vectors[0]][0], macro.decisions(window, test_end(where.name)), DECISION_STEP, scale)
     try:
         check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], test_end(where.name))
     except Unbounded as error:
@@ -452,9 +456,10 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=F
     ramp, every supply rises from 0 over that many seconds and PD follows the supply. With
     mismatch, the kit's mismatch is switched on with the seed of signoff's header, and every
     deck built here draws the same devices because the instances keep one order. KLU serves the
-    power-up, which has no operating point: at tt it took 7 CPU minutes with KLU and was
-    unfinished after 9 without. An operating point is slower with it (58 s against 51 s at tt),
-    and with mismatch at ff_hot it fell into gmin stepping and took 10 minutes against 2.
+    power-up, which has no operating point: in scratch runs at tt with the earlier breakpoint
+    grid it took 7 CPU minutes with KLU and was unfinished after 9 without. An operating point
+    is slower with it (58 s against 51 s at tt), and with mismatch at ff_hot it fell into gmin
+    stepping and took about 10 minutes against 2 (wall times on a shared machine).
     """
     def supply(name, node):
         if ramp:

@@ -190,9 +190,7 @@ def run_column(where, timeline, zeros, bridge, step, tag):
                f"tran 10p {timeline.stop:.6g} 0 0.5n", f"wrdata {tag}.dat {wanted}", "quit", ".endc"]
     rsbench.ngspice(where, tag, column_deck(where, timeline, zeros, bridge, step, "\n".join(control)))
     waves = rsbench.read_single(where.folder / f"{tag}.dat", names, timeline.stop)
-    longest = rsbench.longest_step(waves[names[0]][0], test_windows(where, timeline), step)
-    if longest > 1:
-        raise rsmeas.MeasureError(f"a step inside a test pulse came to {longest:.3g} times its bound")
+    rsbench.check_steps(waves[names[0]][0], test_windows(where, timeline), step, span="a test pulse")
     end = rsbench.test_end(where.name)
     for rise, high in timeline.tests:
         if end is not None and high + 2e-9 > end:

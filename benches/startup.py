@@ -79,9 +79,7 @@ def main():
     text = rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP, mismatch=True, klu=True))
     undecided = rsbench.read_undecided(text)
     time, vvdd = rsbench.read_single(where.folder / "startup.dat", ["vvdd"], STOP)["vvdd"]
-    longest = rsbench.longest_step(time, BOUNDS, BOUNDS[0][2])
-    if longest > 1:
-        raise rsmeas.MeasureError(f"a power-up step came to {longest:.3g} times its bound")
+    rsbench.check_steps(time, BOUNDS, BOUNDS[0][2], span="the power-up")
     up_ok, up_slope = rsmeas.settled(time, vvdd, STOP / 4, 1.0)
     powered = vvdd[-1]
 

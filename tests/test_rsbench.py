@@ -93,6 +93,13 @@ def test_step_bound_from_the_start_of_the_run():
     assert found[max(found)] == pytest.approx([20e-6 - rsbench.GATE_LEAD, 0.5e-3 + rsbench.GATE_LEAD])
 
 
+def test_check_steps_fails_a_step_over_its_bound():
+    time = [0.0, 1e-9, 1.015e-9, 1.05e-9, 2e-9]
+    rsbench.check_steps(time, [(1.001e-9, 1.014e-9)], 20e-12)
+    with pytest.raises(rsmeas.MeasureError):
+        rsbench.check_steps(time, [(1.02e-9, 1.04e-9)], 20e-12)
+
+
 def test_longest_step_counts_only_steps_that_touch_a_window():
     time = [0.0, 1e-9, 1.01e-9, 1.05e-9, 1.06e-9, 3e-9]
     assert rsbench.longest_step(time, [(1.02e-9, 1.055e-9)], 20e-12) == pytest.approx(2.0)

@@ -39,3 +39,5 @@ first 0.9 us of the function bench at tt (wake-up, checkerboard writes and 16 re
 decks from the CI run of commit c468a83), the read windows took 1100 points in place of 2013,
 with the longest step at 0.78 of the bound against 0.96, and Q held the same word at the end of
 each of the 44 cycles. That gate turned on 0.2 ns before each window, and its lead is now 20 ps.
+In the clean-clone CI run of commit fc455b9 (extracted slice) the longest step inside the
+function bench's windows came to 0.88, 0.88 and 0.90 of its bound at tt, ss_cold and fs_hot.
