@@ -32,6 +32,7 @@ SLICE_CELLS := rs_bitcell rs_precharge rs_wdsw rs_writedrv rs_senseamp
 layout: build/layout/rs_slice.gds build/slice/rs_slice.spice
 
 build/layout/rs_slice.gds: layout/rs_slice.tcl
+	@mkdir -p build/layout
 	$(MAGIC) layout/rs_slice.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { echo "layout failed, see build/layout.log"; exit 1; }
 
@@ -51,7 +52,7 @@ doc/rs_slice.png: build/layout/rs_slice.gds layout/picture.py
 BENCH  ?= function
 CORNER ?= tt
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/retsnap.toml $(BENCH) --corner $(CORNER)
 
 test:
@@ -64,16 +65,16 @@ signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # RECORDED RUNS, TOO LONG FOR CI
-window: netlists
+window: netlists layout
 	bash benches/window/run.sh
 
-stepcheck: netlists
+stepcheck: netlists layout
 	bash benches/stepcheck/run.sh
 
-crossings: netlists
+crossings: netlists layout
 	bash benches/crossings/run.sh
 
-mismatch: netlists
+mismatch: netlists layout
 	signoff sim -j 3 --out build/mismatch benches/mismatch/mismatch.toml screen_mc
 
 clean:

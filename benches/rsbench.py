@@ -18,10 +18,10 @@ DECISION_STEP = 20e-12
 # A cell flipping in a test pulse regenerates several times slower than the sense latch, and a
 # 20 ps bound over a whole pulse of the macro costs more CPU than CI has.
 TEST_STEP = 40e-12
-# Where SAE rises after the clock's rising edge, from the access bench on the extracted slice.
-# The read's step bound covers 0.3 ns before to 0.5 ns after it, and every run checks that SAE
-# rose inside; another corner gets the whole span of the five.
-SAE_DELAY = {"tt": 3.12e-9, "ss_cold": 4.96e-9, "ff_hot": 2.45e-9, "sf_cold": 4.65e-9, "fs_hot": 3.85e-9}
+# Where SAE rises after the clock's rising edge, from the access bench on the extracted slice
+# with the kit cells extracted too. The read's step bound covers 0.3 ns before to 0.5 ns after
+# it, and every run checks that SAE rose inside; another corner gets the whole span of the five.
+SAE_DELAY = {"tt": 4.36e-9, "ss_cold": 7.08e-9, "ff_hot": 3.12e-9, "sf_cold": 6.70e-9, "fs_hot": 5.34e-9}
 SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
 # screens of the function bench on the macro with the extracted slice, which end later than

@@ -33,7 +33,7 @@ run_one() {
 export -f run_one
 export OUT
 
-make netlists >/dev/null
+make netlists layout >/dev/null
 for entry in $RUNS; do
   IFS=: read -r block bench config <<<"$entry"
   for corner in $CORNERS; do

@@ -25,7 +25,7 @@ run_one() {
 export -f run_one
 export OUT
 
-make netlists >/dev/null
+make netlists layout >/dev/null
 for bench in $BENCHES; do
   for corner in $CORNERS; do
     for scale in $SCALES; do
