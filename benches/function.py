@@ -186,7 +186,7 @@ def main():
     macro.extra = [f"rbridge {bridged[0]} {bridged[1]} {resistance:.6g}"]
     vectors = rsbench.word_nodes() + [f"xr.wl{row}" for row in HALF] + [
         "xr.wd", "xr.pchb", "xr.vvdd", "rdy", "tok"] + [f"xr.xs{bit}.{line}" for bit in (0, BRIDGE_BIT) for line in ("bl", "blb")]
-    waves = rsbench.run_macro(where, macro, "macro", vectors)
+    waves = rsbench.run_macro(where, macro, "macro", vectors, cells=[tuple(bridged)])
 
     tally = Tally()
     records = replay(body, macro, waves, where.vdd, tally)
@@ -216,6 +216,15 @@ def main():
         unlinked.append(found[1])
         vvdd.append(found[2])
         rsbench.figure(f"vvdd_min_{zeros}{8 - zeros}_v", found[2])
+
+    # pulse end and bridged cell's flip, which set TEST_END and TEST_START
+    ends = [rsmeas.crossing(*waves["xr.tmr"], where.vdd / 2, "fall", macro.rise(index), macro.rise(index + 1)) for index in tests.values()]
+    if None not in ends:
+        rsbench.figure("test_end_ns", 1e9 * max(end - macro.rise(index) for end, index in zip(ends, tests.values())))
+    rise = macro.rise(tests[5])
+    flip = rsbench.flips(waves[bridged[0]][0], waves[bridged[0]][1], waves[bridged[1]][1], rise, macro.rise(tests[5] + 1))
+    if flip:
+        rsbench.figure("test_flip_ns", 1e9 * (flip[0] - rise))
 
     rsbench.figure("tok_missing", missing_tok)
     rsbench.figure("checks_expected", tally.expected)

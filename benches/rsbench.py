@@ -29,6 +29,13 @@ SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # checks that TMR fell inside; another corner gets the whole clock-high time.
 TEST_END = {"tt": 50.1e-9, "ss_cold": 55.0e-9, "ff_hot": 53.1e-9, "sf_cold": 31.9e-9, "fs_hot": 106.1e-9}
 TEST_AFTER = 5e-9
+# Where the bound of a test pulse resumes after the rising edge, TEST_BEFORE ahead of the
+# bridged cell's flip at 5/3 (test_flip_ns of the function bench). Until then the level ramps
+# a few mV/ns above the test window and no cell is near its trip point, so the steps are left
+# free there. The pulse's opening (WD, word lines, link) keeps its bound up to TEST_OPEN.
+TEST_START = {}
+TEST_BEFORE = 5e-9
+TEST_OPEN = 10e-9
 
 
 def step_scale():
@@ -194,15 +201,20 @@ class Macro:
         cycle = self.cycles[index] if index < len(self.cycles) else Cycle()
         return self.rise(index) + (self.high * self.period if cycle.high is None else cycle.high)
 
-    def decisions(self, read_window, test_end=None):
-        """Windows where a sense latch or a cell decides: the reads and the test pulses."""
+    def decisions(self, read_window, test_end=None, test_start=None):
+        """Windows where a sense latch or a cell decides: the reads and the test pulses. With
+        test_start, a test pulse is bounded over its opening and again from test_start on."""
         windows = []
         for index, cycle in enumerate(self.cycles):
+            rise = self.rise(index)
             if cycle.ce and cycle.tm:
                 end = self.fall(index) + 1e-9
                 if test_end is not None:
-                    end = min(end, self.rise(index) + test_end)
-                windows.append((self.rise(index), end, TEST_STEP))
+                    end = min(end, rise + test_end)
+                if test_start is not None and TEST_OPEN < test_start < end - rise:
+                    windows += [(rise, rise + TEST_OPEN, TEST_STEP), (rise + test_start, end, TEST_STEP)]
+                else:
+                    windows.append((rise, end, TEST_STEP))
             elif cycle.ce and not cycle.we:
                 windows.append((self.rise(index) + read_window[0], self.rise(index) + read_window[1]))
         return windows
@@ -222,6 +234,11 @@ def test_end(corner_name):
     return TEST_END[corner_name] + TEST_AFTER if corner_name in TEST_END else None
 
 
+def test_start(corner_name):
+    """Time after the rising edge from which a test pulse is step-bounded again, or None for no gap."""
+    return TEST_START[corner_name] - TEST_BEFORE if corner_name in TEST_START else None
+
+
 class Unbounded(rsmeas.MeasureError):
     """A read whose latch decided outside its step-bounded window. The waveforms are kept, so
     a bench can count such reads as wrong rather than stop."""
@@ -232,16 +249,35 @@ class Unbounded(rsmeas.MeasureError):
         self.waves = waves
 
 
-def check_bounded(macro, window, sae, vdd, tmr=None, end=None):
-    """Every SAE rise of a read, and every TMR fall of a test, must fall inside its step-bounded window."""
+def flips(time, q, qb, after, before):
+    """Times in (after, before) where a cell's q and qb cross."""
+    split = [high - low for high, low in zip(q, qb)]
+    found = []
+    for edge in ("rise", "fall"):
+        when = after
+        while (when := rsmeas.crossing(time, split, 0.0, edge, when, before)) is not None:
+            found.append(when)
+    return sorted(found)
+
+
+def check_bounded(macro, window, sae, vdd, tmr=None, end=None, start=None, cells=()):
+    """Every SAE rise of a read, every TMR fall of a test and every flip of the cells given as
+    (q, qb) waves in a test must fall inside a step-bounded window."""
     outside, message = [], ""
+    bounded = macro.decisions(window, end, start)
     for index, cycle in enumerate(macro.cycles):
         rise = macro.rise(index)
-        if cycle.ce and cycle.tm and end is not None:
-            when = rsmeas.crossing(*tmr, vdd / 2, "fall", rise, macro.rise(index + 1))
-            if when is None or when > rise + end:
-                raise rsmeas.MeasureError(f"the test pulse of cycle {index} did not end inside its step-bounded "
-                                          f"{1e9 * end:.3g} ns")
+        if cycle.ce and cycle.tm:
+            if end is not None:
+                when = rsmeas.crossing(*tmr, vdd / 2, "fall", rise, macro.rise(index + 1))
+                if when is None or not any(span[0] <= when <= span[1] for span in bounded):
+                    raise rsmeas.MeasureError(f"the test pulse of cycle {index} did not end inside its step-bounded "
+                                              f"{1e9 * end:.3g} ns")
+            for q, qb in cells:
+                for when in flips(q[0], q[1], qb[1], rise, macro.rise(index + 1)):
+                    if not any(span[0] <= when <= span[1] for span in bounded):
+                        raise rsmeas.MeasureError(f"a cell flipped {1e9 * (when - rise):.3g} ns into the test pulse of "
+                                                  f"cycle {index}, outside its step-bounded spans")
             continue
         if not cycle.ce or cycle.we or cycle.tm:
             continue
@@ -365,7 +401,7 @@ def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
     lines.append("* MACRO")
     lines.append("xr vdd vddm 0 " + " ".join(pin.lower() for pin in pins) + " retsnap")
     lines += macro.extra
-    windows = macro.decisions(window or read_window(where.name), test_end(where.name))
+    windows = macro.decisions(window or read_window(where.name), test_end(where.name), test_start(where.name))
     lines += step_bound(windows, DECISION_STEP, step_scale())
     lines += [analysis]
     return "\n".join(lines)
@@ -386,12 +422,14 @@ def read_word(waves, when, vdd):
     return word
 
 
-def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, options=""):
-    """Transient of the whole macro; returns {vector: (t, v)} read from wrdata."""
+def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, options="", cells=()):
+    """Transient of the whole macro; returns {vector: (t, v)} read from wrdata. cells are
+    (q, qb) node pairs whose flips in a test pulse must fall inside its bound."""
     scale = step_scale()
     maximum = (step or macro.period / 40) * scale
     window = read_window(where.name)
-    vectors = list(vectors) + [name for name in ("xr.sae", "xr.tmr") if name not in vectors]
+    extra = ["xr.sae", "xr.tmr"] + [node for pair in cells for node in pair]
+    vectors = list(vectors) + [name for name in dict.fromkeys(extra) if name not in vectors]
     wanted = " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors)
     # Only the measured vectors are kept: the whole macro's every node over a long run takes
     # gigabytes, and several such runs at once were killed for memory.
@@ -400,9 +438,11 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
                "quit", ".endc"]
     ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves, window))
     found = read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
-    check_steps(found[vectors[0]][0], macro.decisions(window, test_end(where.name)), DECISION_STEP, scale)
+    end, start = test_end(where.name), test_start(where.name)
+    check_steps(found[vectors[0]][0], macro.decisions(window, end, start), DECISION_STEP, scale)
     try:
-        check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], test_end(where.name))
+        check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], end, start,
+                      [(found[q], found[qb]) for q, qb in cells])
     except Unbounded as error:
         error.waves = found
         raise
