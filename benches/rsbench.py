@@ -36,6 +36,9 @@ TEST_AFTER = 5e-9
 TEST_START = {}
 TEST_BEFORE = 5e-9
 TEST_OPEN = 10e-9
+# Largest step outside the windows in the function and access benches, a tenth of the period.
+# The windows hold their own bounds, so the free step only sets the points of quiet stretches.
+FREE_STEP = 2e-9
 
 
 def step_scale():
