@@ -24,16 +24,20 @@ TEST_STEP = 40e-12
 SAE_DELAY = {"tt": 4.36e-9, "ss_cold": 7.08e-9, "ff_hot": 3.12e-9, "sf_cold": 6.70e-9, "fs_hot": 5.34e-9}
 SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
-# screens of the function bench on the macro with the extracted slice, which end later than
-# those of the screen bench. The step bound covers the pulse up to 5 ns after it, and every run
-# checks that TMR fell inside; another corner gets the whole clock-high time.
-TEST_END = {"tt": 50.1e-9, "ss_cold": 55.0e-9, "ff_hot": 53.1e-9, "sf_cold": 31.9e-9, "fs_hot": 106.1e-9}
+# screens of the function bench (test_end_ns), which end later than those of the screen bench.
+# tt and ss_cold were retaken with the kit cells extracted; ff_hot, sf_cold and fs_hot are
+# still from the plain kit cells, which ended the pulse 2.3 and 2.6 ns earlier at tt and ss_cold.
+# The step bound covers the pulse up to 5 ns after it, and every run checks that TMR fell
+# inside; another corner gets the whole clock-high time.
+TEST_END = {"tt": 52.4e-9, "ss_cold": 57.6e-9, "ff_hot": 53.1e-9, "sf_cold": 31.9e-9, "fs_hot": 106.1e-9}
 TEST_AFTER = 5e-9
 # Where the bound of a test pulse resumes after the rising edge, TEST_BEFORE ahead of the
 # bridged cell's flip at 5/3 (test_flip_ns of the function bench). Until then the level ramps
 # a few mV/ns above the test window and no cell is near its trip point, so the steps are left
 # free there. The pulse's opening (WD, word lines, link) keeps its bound up to TEST_OPEN.
-TEST_START = {}
+# tt and ss_cold are measured. The other corners take 8.4 ns before their pulse end, the
+# largest gap from flip to pulse end of the two.
+TEST_START = {"tt": 44.0e-9, "ss_cold": 51.3e-9, "ff_hot": 44.7e-9, "sf_cold": 23.5e-9, "fs_hot": 97.7e-9}
 TEST_BEFORE = 5e-9
 TEST_OPEN = 10e-9
 # Largest step outside the windows in the function and access benches, a tenth of the period.
