@@ -20,7 +20,7 @@ def main():
     # A read whose latch decided outside the step-bounded window cannot be trusted, so it
     # counts as a wrong read (an SAE chain that fires early shows this way).
     try:
-        waves = rsbench.run_macro(where, macro, "access", vectors, step=rsbench.FREE_STEP)
+        waves = rsbench.run_macro(where, macro, "access", vectors)
         unbounded = []
     except rsbench.Unbounded as error:
         print(f"access: {error}", flush=True)

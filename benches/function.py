@@ -186,7 +186,7 @@ def main():
     macro.extra = [f"rbridge {bridged[0]} {bridged[1]} {resistance:.6g}"]
     vectors = rsbench.word_nodes() + [f"xr.wl{row}" for row in HALF] + [
         "xr.wd", "xr.pchb", "xr.vvdd", "rdy", "tok"] + [f"xr.xs{bit}.{line}" for bit in (0, BRIDGE_BIT) for line in ("bl", "blb")]
-    waves = rsbench.run_macro(where, macro, "macro", vectors, step=rsbench.FREE_STEP, cells=[tuple(bridged)])
+    waves = rsbench.run_macro(where, macro, "macro", vectors, cells=[tuple(bridged)])
 
     tally = Tally()
     records = replay(body, macro, waves, where.vdd, tally)

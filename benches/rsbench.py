@@ -40,9 +40,6 @@ TEST_AFTER = 5e-9
 TEST_START = {"tt": 44.0e-9, "ss_cold": 51.3e-9, "ff_hot": 44.7e-9, "sf_cold": 23.5e-9, "fs_hot": 97.7e-9}
 TEST_BEFORE = 5e-9
 TEST_OPEN = 10e-9
-# Largest step outside the windows in the function and access benches, a tenth of the period.
-# The windows hold their own bounds, so the free step only sets the points of quiet stretches.
-FREE_STEP = 2e-9
 
 
 def step_scale():
