@@ -217,7 +217,7 @@ def main():
         vvdd.append(found[2])
         rsbench.figure(f"vvdd_min_{zeros}{8 - zeros}_v", found[2])
 
-    # pulse end and bridged cell's flip, which set TEST_END and TEST_START
+    # pulse end and the bridged cell's flip, for retaking TEST_END
     ends = [rsmeas.crossing(*waves["xr.tmr"], where.vdd / 2, "fall", macro.rise(index), macro.rise(index + 1)) for index in tests.values()]
     if None not in ends:
         rsbench.figure("test_end_ns", 1e9 * max(end - macro.rise(index) for end, index in zip(ends, tests.values())))

@@ -31,15 +31,6 @@ SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # inside; another corner gets the whole clock-high time.
 TEST_END = {"tt": 52.4e-9, "ss_cold": 57.6e-9, "ff_hot": 53.1e-9, "sf_cold": 31.9e-9, "fs_hot": 106.1e-9}
 TEST_AFTER = 5e-9
-# Where the bound of a test pulse resumes after the rising edge, TEST_BEFORE ahead of the
-# bridged cell's flip at 5/3 (test_flip_ns of the function bench). Until then the level ramps
-# a few mV/ns above the test window and no cell is near its trip point, so the steps are left
-# free there. The pulse's opening (WD, word lines, link) keeps its bound up to TEST_OPEN.
-# tt and ss_cold are measured. The other corners take 8.4 ns before their pulse end, the
-# largest gap from flip to pulse end of the two.
-TEST_START = {"tt": 44.0e-9, "ss_cold": 51.3e-9, "ff_hot": 44.7e-9, "sf_cold": 23.5e-9, "fs_hot": 97.7e-9}
-TEST_BEFORE = 5e-9
-TEST_OPEN = 10e-9
 
 
 def step_scale():
@@ -205,20 +196,15 @@ class Macro:
         cycle = self.cycles[index] if index < len(self.cycles) else Cycle()
         return self.rise(index) + (self.high * self.period if cycle.high is None else cycle.high)
 
-    def decisions(self, read_window, test_end=None, test_start=None):
-        """Windows where a sense latch or a cell decides: the reads and the test pulses. With
-        test_start, a test pulse is bounded over its opening and again from test_start on."""
+    def decisions(self, read_window, test_end=None):
+        """Windows where a sense latch or a cell decides: the reads and the test pulses."""
         windows = []
         for index, cycle in enumerate(self.cycles):
-            rise = self.rise(index)
             if cycle.ce and cycle.tm:
                 end = self.fall(index) + 1e-9
                 if test_end is not None:
-                    end = min(end, rise + test_end)
-                if test_start is not None and TEST_OPEN < test_start < end - rise:
-                    windows += [(rise, rise + TEST_OPEN, TEST_STEP), (rise + test_start, end, TEST_STEP)]
-                else:
-                    windows.append((rise, end, TEST_STEP))
+                    end = min(end, self.rise(index) + test_end)
+                windows.append((self.rise(index), end, TEST_STEP))
             elif cycle.ce and not cycle.we:
                 windows.append((self.rise(index) + read_window[0], self.rise(index) + read_window[1]))
         return windows
@@ -236,11 +222,6 @@ def read_window(corner_name):
 def test_end(corner_name):
     """Time after the rising edge up to which a test pulse is step-bounded, or None for all of it."""
     return TEST_END[corner_name] + TEST_AFTER if corner_name in TEST_END else None
-
-
-def test_start(corner_name):
-    """Time after the rising edge from which a test pulse is step-bounded again, or None for no gap."""
-    return TEST_START[corner_name] - TEST_BEFORE if corner_name in TEST_START else None
 
 
 class Unbounded(rsmeas.MeasureError):
@@ -264,11 +245,11 @@ def flips(time, q, qb, after, before):
     return sorted(found)
 
 
-def check_bounded(macro, window, sae, vdd, tmr=None, end=None, start=None, cells=()):
+def check_bounded(macro, window, sae, vdd, tmr=None, end=None, cells=()):
     """Every SAE rise of a read, every TMR fall of a test and every flip of the cells given as
     (q, qb) waves in a test must fall inside a step-bounded window."""
     outside, message = [], ""
-    bounded = macro.decisions(window, end, start)
+    bounded = macro.decisions(window, end)
     for index, cycle in enumerate(macro.cycles):
         rise = macro.rise(index)
         if cycle.ce and cycle.tm:
@@ -405,7 +386,7 @@ def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
     lines.append("* MACRO")
     lines.append("xr vdd vddm 0 " + " ".join(pin.lower() for pin in pins) + " retsnap")
     lines += macro.extra
-    windows = macro.decisions(window or read_window(where.name), test_end(where.name), test_start(where.name))
+    windows = macro.decisions(window or read_window(where.name), test_end(where.name))
     lines += step_bound(windows, DECISION_STEP, step_scale())
     lines += [analysis]
     return "\n".join(lines)
@@ -442,10 +423,10 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
                "quit", ".endc"]
     ngspice(where, tag, macro_deck(where, macro, "\n".join(control), initial_pd, waves, window))
     found = read_single(where.folder / f"{tag}.dat", vectors, macro.stop())
-    end, start = test_end(where.name), test_start(where.name)
-    check_steps(found[vectors[0]][0], macro.decisions(window, end, start), DECISION_STEP, scale)
+    end = test_end(where.name)
+    check_steps(found[vectors[0]][0], macro.decisions(window, end), DECISION_STEP, scale)
     try:
-        check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], end, start,
+        check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], end,
                       [(found[q], found[qb]) for q, qb in cells])
     except Unbounded as error:
         error.waves = found

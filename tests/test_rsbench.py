@@ -185,23 +185,6 @@ def test_test_pulse_bound_ends_at_the_corner_estimate():
     assert short == pytest.approx((macro.rise(0), macro.rise(0) + 50e-9, rsbench.TEST_STEP))
 
 
-def test_test_pulse_bound_leaves_a_gap_before_the_corner_start():
-    macro = rsbench.Macro(cycles=[rsbench.Cycle(ce=1, addr=1), rsbench.Cycle(ce=1, tm=1, high=120e-9)])
-    rise = macro.rise(1)
-    read, opening, decision = macro.decisions((2e-9, 3e-9), 50e-9, 30e-9)
-    assert read == pytest.approx((macro.rise(0) + 2e-9, macro.rise(0) + 3e-9))
-    assert opening == pytest.approx((rise, rise + rsbench.TEST_OPEN, rsbench.TEST_STEP))
-    assert decision == pytest.approx((rise + 30e-9, rise + 50e-9, rsbench.TEST_STEP))
-    (whole,) = macro.decisions((2e-9, 3e-9), 50e-9, 60e-9)[1:]
-    assert whole == pytest.approx((rise, rise + 50e-9, rsbench.TEST_STEP))
-
-
-def test_test_start_per_corner_and_unknown_corner(monkeypatch):
-    monkeypatch.setitem(rsbench.TEST_START, "tt", 40e-9)
-    assert rsbench.test_start("tt") == pytest.approx(40e-9 - rsbench.TEST_BEFORE)
-    assert rsbench.test_start("nocorner") is None
-
-
 def test_flips_finds_each_crossing_of_q_and_qb():
     time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
     q, qb = [1.8, 1.8, 0.0, 0.0, 1.8], [0.0, 0.0, 1.8, 1.8, 0.0]
@@ -210,7 +193,7 @@ def test_flips_finds_each_crossing_of_q_and_qb():
     assert rsbench.flips(time, q, q, 0.0, 4e-9) == []
 
 
-def test_cell_flip_in_the_unbounded_gap_fails():
+def test_cell_flip_after_the_bound_fails():
     macro = rsbench.Macro(cycles=[rsbench.Cycle(ce=1, tm=1, high=120e-9), rsbench.Cycle()])
     rise = macro.rise(0)
     idle = ([0.0, macro.stop()], [0.0, 0.0])
@@ -220,11 +203,10 @@ def test_cell_flip_in_the_unbounded_gap_fails():
         time = [0.0, rise + flip, rise + flip + 50e-12, macro.stop()]
         return (time, [VDD, VDD, 0.0, 0.0]), (time, [0.0, 0.0, VDD, VDD])
 
-    rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr, 50e-9, 30e-9, [cell(40e-9)])
-    rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr, 50e-9, None, [cell(20e-9)])
-    for flip in (20e-9, 70e-9):
+    rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr, 50e-9, [cell(40e-9)])
+    for flip in (60e-9, 100e-9):
         with pytest.raises(rsmeas.MeasureError):
-            rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr, 50e-9, 30e-9, [cell(flip)])
+            rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr, 50e-9, [cell(flip)])
 
 
 def test_test_pulse_ending_outside_its_bound_fails():
@@ -239,8 +221,6 @@ def test_test_pulse_ending_outside_its_bound_fails():
     for fall in (60e-9, 200e-9):
         with pytest.raises(rsmeas.MeasureError):
             rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr(fall), 50e-9)
-    with pytest.raises(rsmeas.MeasureError):
-        rsbench.check_bounded(macro, (2e-9, 3e-9), idle, VDD, tmr(20e-9), 50e-9, 30e-9)
 
 
 def test_unbounded_reads_are_named_by_cycle():
