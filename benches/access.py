@@ -20,8 +20,7 @@ def main():
     # A read whose latch decided outside the step-bounded window cannot be trusted, so it
     # counts as a wrong read (an SAE chain that fires early shows this way).
     try:
-        waves = rsbench.run_macro(where, macro, "access", vectors)
-        unbounded = []
+        waves, unbounded = rsbench.run_macro(where, macro, "access", vectors), []
     except rsbench.Unbounded as error:
         print(f"access: {error}", flush=True)
         waves, unbounded = error.waves, error.cycles
