@@ -31,6 +31,10 @@ signoff/pending as ci_time.
 
 - Step-bound corners spaced 1.8 times the bound, and the wake-up bench on eight cycles (commit c468a83): screen bench 45 to 22 minutes, total about 410.
 - Step bound by a sine-driven capacitor pair (doc/failures/latch-time-step.md), and the power-up of the start-up bench bounded the same way and solved with KLU (commit fc455b9). The function bench's time points fell by 22 to 30% at every corner (tt 22414 to 17374, fs_hot 28299 to 19768) and the start-up's power-up by 44% (8945 to 5026), yet the function bench's minutes hardly moved. The longer, even steps take more Newton iterations each than the short steps after a breakpoint, and the jobs shared the machine, so the two effects were not separated.
+- Function and access benches on the extracted kit cells (commit 90ef617 and later, one bench at one corner, CPU seconds of `signoff sim`, up to three whole-macro runs sharing the machine with other jobs). The function bench took 2076 s at tt (16798 time points) and 2046 s at ss_cold (15972), with every figure passing, and the access bench 178 s at tt (1110 points). None of the changes below was kept:
+  - A largest free step of 2 ns (a tenth of the period) in place of 0.5 ns cut the access bench's points to 935 but its CPU time only to 173 s. On the function bench at ss_cold, together with the pulse gap below, the SAE of one readback read rose 6.74 ns after its edge against 6.95 ns with the 0.5 ns step, outside its bounded window, and the run stopped.
+  - ngspice bypass slowed the test-level ramp and at fs_hot kept the screens from freezing inside the clock-high time (doc/failures/bypass-test-ramp.md). On the access bench at tt it took 167 s.
+  - The test pulse bounded over its first 10 ns and again from 5 ns ahead of the bridged cell's flip, with free steps between. With the 2 ns free step the function bench took 1960 s at tt (14103 points, 1015 in each test cycle against 1871) with every figure as before, yet the bridged cell flipped 46.37 ns into the pulse against 43.99 ns and the pulse ended at 54.77 ns against 52.40 ns, so the free steps moved the ramp. With the 0.5 ns free step the gap alone took 2168 s at ss_cold against 2046 s, every figure as before, and again moved the flip (53.55 ns against 51.29 ns) and the pulse end (59.80 ns against 57.57 ns).
 
 ## Where the time goes
 
