@@ -18,6 +18,21 @@ PERIOD = 20e-9
 TEST_HIGH = 120e-9                          # clock high time of the long test cycle
 SHORT_HIGH = 4e-9                           # too short for any corner to reach the freeze
 FLIP_SETTLE = 1e-9
+# Spans after a test cycle's rising edge where the step is bounded to RAMP_STEP only, from the
+# screen bench at each corner: from 2 ns after the rows open, once the level has settled, to 2 ns
+# before the ramp comes within 40 mV of the half-SNM cell's flip level. The level moves a few
+# mV/ns there and no cell is near its flip level. Every run checks that the rows opened
+# ROWS_SETTLE before the span and that the level stayed LEVEL_MARGIN above the bridged cell's
+# flip level through it. At sf_cold the level settles 16 mV above that flip level as the rows
+# open, so the whole pulse keeps the fine bound there, as at any corner not listed. The ramp's
+# start kicks WDG up by about 50 mV inside the span: a free step of 0.5 ns put the kick 20 mV high
+# and the freeze 2.9 ns late at tt, and RAMP_STEP moves the freeze by 0.2 ns at tt and 0.3 ns at
+# fs_hot, with the frozen level unchanged to 0.01 mV.
+RAMP_SPAN = {"tt": (7.0e-9, 26.0e-9), "ss_cold": (7.5e-9, 29.5e-9), "ff_hot": (5.5e-9, 36.0e-9), "fs_hot": (8.0e-9, 59.0e-9)}
+RAMP_STEP = 100e-12
+ROWS_SETTLE = 1e-9
+LEVEL_MARGIN = 25e-3
+MAX_STEP = 0.5e-9
 
 
 # MEASUREMENTS
@@ -166,15 +181,63 @@ def column_deck(where, timeline, zeros, bridge, step, analysis):
         one = row >= 5
         states.append(f"v(xref.q{row})={where.vdd if one else 0} v(xref.qb{row})={0 if one else where.vdd}")
     lines += [".ic " + " ".join(states[index:index + 4]) for index in range(0, len(states), 4)]
-    lines += rsbench.step_bound(test_windows(where, timeline), step)
+    lines += rsbench.step_bound(test_windows(where, timeline, step), step)
     lines.append(analysis)
     return "\n".join(lines)
 
 
-def test_windows(where, timeline):
-    """Spans of the test pulses whose step is bounded, up to the corner's pulse end."""
+def ramp_span(corner_name, high):
+    """Span (start, stop) after the rising edge of a test cycle that takes RAMP_STEP, or None."""
+    span = RAMP_SPAN.get(corner_name)
+    return span if span is not None and span[1] < high else None
+
+
+def test_windows(where, timeline, step):
+    """Spans of the test pulses whose step is bounded, up to the corner's pulse end, and their
+    ramps with their own bound. step is the bound of the rest; RETSNAP_STEP scales the ramp's."""
     end = rsbench.test_end(where.name)
-    return [(rise, rise + min(high + 2e-9, end or high + 2e-9)) for rise, high in timeline.tests]
+    ramp_step = RAMP_STEP * rsbench.step_scale()
+    windows = []
+    for rise, high in timeline.tests:
+        stop = rise + min(high + 2e-9, end or high + 2e-9)
+        span = ramp_span(where.name, high)
+        if span is None:
+            windows.append((rise, stop, step))
+        else:
+            windows += [(rise, rise + span[0], step), (rise + span[0], rise + span[1], ramp_step), (rise + span[1], stop, step)]
+    return windows
+
+
+def lowest_between(time, level, start, stop):
+    """Lowest level from start to stop, the ends interpolated."""
+    time, level = np.asarray(time, float), np.asarray(level, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise rsmeas.MeasureError("the ramp span of the test pulse lies outside the run")
+    inside = (time > start) & (time < stop)
+    return min([rsmeas.level_at(time, level, start), rsmeas.level_at(time, level, stop)] + list(level[inside]))
+
+
+def check_ramp(where, timeline, waves, flip_level):
+    """Fail a run whose rows opened late or whose array or column level came within LEVEL_MARGIN
+    of flip_level in the ramp span of a test pulse. Returns the least height above flip_level in
+    those spans, or None where no pulse had one."""
+    height = None
+    for rise, high in timeline.tests:
+        span = ramp_span(where.name, high)
+        if span is None:
+            continue
+        start, stop = rise + span[0], rise + span[1]
+        opened = rsmeas.crossing(*waves["wl0"], where.vdd / 2, "rise", rise, stop)
+        if opened is None or opened > start - ROWS_SETTLE:
+            raise rsmeas.MeasureError("the rows of the test pulse opened less than "
+                                      f"{1e9 * ROWS_SETTLE:.3g} ns before its ramp span")
+        for first, second in (("bl0", "blb0"), ("xcol.bl", "xcol.blb")):
+            lowest = lowest_between(*mean(waves, first, second), start, stop) - flip_level
+            height = lowest if height is None else min(height, lowest)
+    if height is not None and height < LEVEL_MARGIN:
+        raise rsmeas.MeasureError(f"the level came within {1e3 * height:.3g} mV of the bridged cell's flip level "
+                                  "in the ramp span of the test pulse")
+    return height
 
 
 def wave_names(where):
@@ -187,10 +250,11 @@ def run_column(where, timeline, zeros, bridge, step, tag):
     names = wave_names(where)
     wanted = " ".join(f"v({name})" for name in names)
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {wanted}",
-               f"tran 10p {timeline.stop:.6g} 0 0.5n", f"wrdata {tag}.dat {wanted}", "quit", ".endc"]
+               f"tran 10p {timeline.stop:.6g} 0 {MAX_STEP * rsbench.step_scale():.4g}", f"wrdata {tag}.dat {wanted}",
+               "quit", ".endc"]
     rsbench.ngspice(where, tag, column_deck(where, timeline, zeros, bridge, step, "\n".join(control)))
     waves = rsbench.read_single(where.folder / f"{tag}.dat", names, timeline.stop)
-    rsbench.check_steps(waves[names[0]][0], test_windows(where, timeline), step, span="a test pulse")
+    rsbench.check_steps(waves[names[0]][0], test_windows(where, timeline, step), step, span="a test pulse")
     end = rsbench.test_end(where.name)
     for rise, high in timeline.tests:
         if end is not None and high + 2e-9 > end:
@@ -249,13 +313,37 @@ def flips(states, zeros, vdd):
     return flagged, in_column + COPIES * nominal
 
 
+def freeze(where, waves, timeline):
+    """Freeze, pulse end and the levels of the long test cycle, the first of timeline."""
+    vdd = where.vdd
+    rise, high = timeline.tests[0]
+    found = {"time": waves["clk"][0]}
+    found["frozen"] = rsmeas.crossing(*waves["frozen"], vdd / 2, "rise", rise, rise + high)
+    found["pulse_end"] = rsmeas.crossing(*waves["tmr"], vdd / 2, "fall", rise, rise + high + 1e-9)
+    found["rows_open"] = rsmeas.crossing(*waves["wl0"], vdd / 2, "rise", rise, rise + high)
+    if None in (found["frozen"], found["pulse_end"], found["rows_open"]):
+        raise rsmeas.MeasureError("the long test cycle did not open the rows, freeze and end its pulse")
+    _, found["array_level"] = mean(waves, "bl0", "blb0")
+    _, found["array_split"] = difference(waves, "blb0", "bl0")
+    _, found["replica_level"] = mean(waves, "xref.rbl", "xref.rblb")
+    _, found["column_level"] = mean(waves, "xcol.bl", "xcol.blb")
+    _, found["column_split"] = difference(waves, "xcol.blb", "xcol.bl")
+    time, frozen = found["time"], found["frozen"]
+    found["moved"], found["lowest"] = overshoot(time, found["array_level"], frozen, found["pulse_end"] - 0.1e-9)
+    found["split"] = rsmeas.level_at(time, found["array_split"], frozen)
+    found["supply"] = rsmeas.level_at(*waves["vvdd"], frozen)
+    found["word"] = rsmeas.level_at(*waves["wl0"], frozen)
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--screen", type=float, help="5/3 screen only, with the bridge at this fraction of nominal read SNM")
-    parser.add_argument("--step", type=float, default=20e-12, help="largest step in the test pulses")
+    parser.add_argument("--step", type=float, default=rsbench.TEST_STEP, help="largest step in the test pulses")
     args = parser.parse_args()
     where = rsbench.corner()
     vdd = where.vdd
+    bound = args.step * rsbench.step_scale()
 
     nominal_snm, bridge, bridged_snm = bridge_for(where, args.screen or 0.5)
     rsbench.figure("read_snm_nominal_mv", 1e3 * nominal_snm)
@@ -264,52 +352,43 @@ def main():
 
     # 5/3 screen, then a test cycle too short to reach the freeze
     timeline = Timeline([TEST_HIGH] if args.screen else [TEST_HIGH, SHORT_HIGH])
-    waves, states = run_column(where, timeline, 5, bridge, args.step, "screen53")
+    waves, states = run_column(where, timeline, 5, bridge, bound, "screen53")
     expected, made = len(cell_names()), len(states[0])
     flagged, others = flips(states[0], 5, vdd) if made == expected else (0, rsmeas.FAIL_COUNT)
     rsbench.figure("checks_expected", expected)
     rsbench.figure("checks_made", made)
+
+    # the window at the split and supply the array has at the freeze
+    found = freeze(where, waves, timeline)
+    lowest, split, supply, word = found["lowest"], found["split"], found["supply"], found["word"]
+    nominal_edge, half_edge = window_edges(where, split, supply, word, lowest, bridge)
+    margin = check_ramp(where, timeline, waves, half_edge)
+
     if args.screen:
         rsbench.figure("bridged_flip", flagged if made == expected else 0)
         rsbench.figure("nominal_flips", rsmeas.counted(others, expected, made))
+        if margin is not None:
+            rsbench.figure("ramp_margin_mv", 1e3 * margin)
         return
     rsbench.figure("bridged_flip_53", flagged if made == expected else 0)
     rsbench.figure("nominal_flips_53", rsmeas.counted(others, expected, made))
 
-    rise, high = timeline.tests[0]
-    time = waves["clk"][0]
-    frozen = rsmeas.crossing(*waves["frozen"], vdd / 2, "rise", rise, rise + high)
-    pulse_end = rsmeas.crossing(*waves["tmr"], vdd / 2, "fall", rise, rise + high + 1e-9)
-    rows_open = rsmeas.crossing(*waves["wl0"], vdd / 2, "rise", rise, rise + high)
-    if frozen is None or pulse_end is None or rows_open is None:
-        raise rsmeas.MeasureError("the long test cycle did not open the rows, freeze and end its pulse")
-    _, array_level = mean(waves, "bl0", "blb0")
-    _, array_split = difference(waves, "blb0", "bl0")
-    _, replica_level = mean(waves, "xref.rbl", "xref.rblb")
-    _, column_level = mean(waves, "xcol.bl", "xcol.blb")
-    _, column_split = difference(waves, "xcol.blb", "xcol.bl")
-
     # frozen level, its overshoot, and the replica against a nominal column
-    moved, lowest = overshoot(time, array_level, frozen, pulse_end - 0.1e-9)
-    split = rsmeas.level_at(time, array_split, frozen)
-    supply = rsmeas.level_at(*waves["vvdd"], frozen)
-    word = rsmeas.level_at(*waves["wl0"], frozen)
+    time, frozen, pulse_end, rows_open = found["time"], found["frozen"], found["pulse_end"], found["rows_open"]
+    array_level, array_split = found["array_level"], found["array_split"]
     replica_flip = rsmeas.crossing(*waves["xref.q6"], supply / 2, "fall", rows_open, frozen + 1e-9)
     compare = (replica_flip or frozen) - 1e-9
-    gap = rsmeas.level_at(time, replica_level, compare) - rsmeas.level_at(time, array_level, compare)
+    gap = rsmeas.level_at(time, found["replica_level"], compare) - rsmeas.level_at(time, array_level, compare)
     rsbench.figure("frozen_level_v", lowest)
     rsbench.figure("array_split_mv", 1e3 * split)
     rsbench.figure("vvdd_at_freeze_v", supply)
     rsbench.figure("word_line_at_freeze_v", word)
-    rsbench.figure("overshoot_mv", 1e3 * moved)
+    rsbench.figure("overshoot_mv", 1e3 * found["moved"])
     rsbench.figure("replica_gap_mv", 1e3 * abs(gap))
     rsbench.figure("ramp_to_freeze_ns", 1e9 * (frozen - rows_open))
-    rsbench.figure("clock_high_min_ns", 1e9 * (pulse_end - rise))
+    rsbench.figure("clock_high_min_ns", 1e9 * (pulse_end - timeline.tests[0][0]))
     ramp = (rsmeas.level_at(time, array_level, frozen - 2e-9) - rsmeas.level_at(time, array_level, frozen)) / 2e-9
     rsbench.figure("level_ramp_mv_per_ns", ramp * 1e-6)
-
-    # the window at the split and supply the array has at the freeze
-    nominal_edge, half_edge = window_edges(where, split, supply, word, lowest, bridge)
     rsbench.figure("window_nominal_v", nominal_edge)
     rsbench.figure("window_half_v", half_edge)
     rsbench.figure("window_mv", 1e3 * (half_edge - nominal_edge))
@@ -318,8 +397,8 @@ def main():
     # the bridged cell's own flip against a nominal column
     flip = rsmeas.crossing(*waves[node(where, bridged, "q")], supply / 2, "fall", rows_open, pulse_end)
     if flip is not None:
-        level_step = step(time, column_level, array_level, flip, FLIP_SETTLE)
-        split_step = step(time, column_split, array_split, flip, FLIP_SETTLE)
+        level_step = step(time, found["column_level"], array_level, flip, FLIP_SETTLE)
+        split_step = step(time, found["column_split"], array_split, flip, FLIP_SETTLE)
         rsbench.figure("flip_level_step_mv", 1e3 * level_step)
         rsbench.figure("flip_split_step_mv", 1e3 * split_step)
     minority = sum(states[0][f"xcol.xc{row}"] < 0.8 * vdd for row in (5, 7))
@@ -335,11 +414,14 @@ def main():
 
     # 3/5 screen
     timeline = Timeline([TEST_HIGH])
-    waves, states = run_column(where, timeline, 3, bridge, args.step, "screen35")
+    waves, states = run_column(where, timeline, 3, bridge, bound, "screen35")
+    margins = [height for height in (margin, check_ramp(where, timeline, waves, half_edge)) if height is not None]
     made = len(states[0])
     flagged, others = flips(states[0], 3, vdd) if made == expected else (rsmeas.FAIL_COUNT,) * 2
     rsbench.figure("bridged_flip_35", rsmeas.counted(flagged, expected, made))
     rsbench.figure("nominal_flips_35", rsmeas.counted(others, expected, made))
+    if margins:
+        rsbench.figure("ramp_margin_mv", 1e3 * min(margins))
 
 
 if __name__ == "__main__":

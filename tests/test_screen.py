@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import rsmeas  # noqa: E402
+import rsbench  # noqa: E402
 import screen  # noqa: E402
 
 VDD = 1.8
@@ -102,3 +103,76 @@ def test_timeline_short_test_ends_before_the_next_edge():
     assert short_rise > long_rise + long_high
     falls = [when for when, level in timeline.clock if level == 0 and when > 0]
     assert short_rise + 4e-9 in falls
+
+
+# RAMP SPAN OF THE STEP BOUND
+
+class Where:
+    name = "tt"
+    vdd = VDD
+
+
+def ramp_waves(opened=5e-9, top=0.9, rate=3e6, start=10e-9, stop=60e-9):
+    """A long test at 0: rows open at opened, the level holds at top, then falls rate V/s from start."""
+    time = np.linspace(0, stop, 6001)
+    level = top - rate * np.clip(time - start, 0, None)
+    word = np.where(time > opened, VDD, 0.0)
+    return {"wl0": (time, word), "bl0": (time, level - 0.01), "blb0": (time, level + 0.01),
+            "xcol.bl": (time, level - 0.02), "xcol.blb": (time, level)}
+
+
+def one_test():
+    timeline = screen.Timeline([120e-9])
+    timeline.tests = [(0.0, 120e-9)]
+    return timeline
+
+
+def test_ramp_span_takes_its_own_bound_in_the_long_pulse_only(monkeypatch):
+    monkeypatch.setattr(screen, "RAMP_SPAN", {"tt": (7e-9, 26e-9)})
+    timeline = screen.Timeline([120e-9, 4e-9])
+    (long_rise, _), (short_rise, _) = timeline.tests
+    windows = screen.test_windows(Where, timeline, 20e-12)
+    end = long_rise + rsbench.test_end("tt")
+    assert windows[0] == pytest.approx((long_rise, long_rise + 7e-9, 20e-12))
+    assert windows[1] == pytest.approx((long_rise + 7e-9, long_rise + 26e-9, screen.RAMP_STEP))
+    assert windows[2] == pytest.approx((long_rise + 26e-9, end, 20e-12))
+    assert windows[3] == pytest.approx((short_rise, short_rise + 6e-9, 20e-12))
+    assert screen.ramp_span("sf_cold", 120e-9) is None
+
+
+def test_ramp_bound_follows_the_step_scale(monkeypatch):
+    monkeypatch.setattr(screen, "RAMP_SPAN", {"tt": (7e-9, 26e-9)})
+    monkeypatch.setenv("RETSNAP_STEP", "0.5")
+    windows = screen.test_windows(Where, one_test(), 10e-12)
+    assert [window[2] for window in windows] == pytest.approx([10e-12, screen.RAMP_STEP / 2, 10e-12])
+
+
+def test_lowest_between_takes_the_interpolated_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    level = np.array([1.0, 0.5, 0.8, 0.2])
+    assert screen.lowest_between(time, level, 1.5, 2.5) == pytest.approx(0.5)
+    assert screen.lowest_between(time, level, 0.5, 2.0) == pytest.approx(0.5)
+    with pytest.raises(rsmeas.MeasureError):
+        screen.lowest_between(time, level, 2.0, 4.0)
+
+
+def test_check_ramp_height_is_the_lowest_level_over_the_span(monkeypatch):
+    monkeypatch.setattr(screen, "RAMP_SPAN", {"tt": (7e-9, 26e-9)})
+    # the array level reaches 0.9 - 3 mV/ns * 16 ns = 0.852 V at the end of the span, the column 10 mV less
+    height = screen.check_ramp(Where, one_test(), ramp_waves(), 0.80)
+    assert height == pytest.approx(0.042, abs=1e-3)
+
+
+def test_check_ramp_fails_near_the_flip_level_or_with_late_rows(monkeypatch):
+    monkeypatch.setattr(screen, "RAMP_SPAN", {"tt": (7e-9, 26e-9)})
+    with pytest.raises(rsmeas.MeasureError):
+        screen.check_ramp(Where, one_test(), ramp_waves(), 0.83)
+    with pytest.raises(rsmeas.MeasureError):
+        screen.check_ramp(Where, one_test(), ramp_waves(opened=6.5e-9), 0.80)
+    with pytest.raises(rsmeas.MeasureError):
+        screen.check_ramp(Where, one_test(), ramp_waves(opened=80e-9), 0.80)
+
+
+def test_check_ramp_without_a_span_gives_none(monkeypatch):
+    monkeypatch.setattr(screen, "RAMP_SPAN", {})
+    assert screen.check_ramp(Where, one_test(), ramp_waves(), 0.89) is None
