@@ -12,7 +12,10 @@ CYCLES = 8
 # on eight only where either found no wake-up. The cycles up to the read are the same in both.
 FIRST_CYCLES = 5
 PHASES = ("low", "high")
-OPTIONS = ""
+# The operating point in power-down fails its first Newton run and is found by gmin stepping,
+# which starts afresh, so the first run is skipped. At tt the point and the run that follows were
+# the same to the last digit, and the point took 80 s in place of 135 s.
+OPTIONS = "noopiter"
 
 
 # STIMULUS
