@@ -25,7 +25,7 @@ FLIP_SETTLE = 1e-9
 # ROWS_SETTLE before the span and that the level stayed LEVEL_MARGIN above the bridged cell's
 # flip level through it. At sf_cold the level settles 16 mV above that flip level as the rows
 # open, so the whole pulse keeps the fine bound there, as at any corner not listed. The ramp's
-# start kicks WDG up by about 50 mV inside the span: a free step of 0.5 ns put the kick 20 mV high
+# start steps WDG up by about 50 mV inside the span: a free step of 0.5 ns put that step 20 mV high
 # and the freeze 2.9 ns late at tt, and RAMP_STEP moves the freeze by 0.2 ns at tt and 0.3 ns at
 # fs_hot, with the frozen level unchanged to 0.01 mV.
 RAMP_SPAN = {"tt": (7.0e-9, 26.0e-9), "ss_cold": (7.5e-9, 29.5e-9), "ff_hot": (5.5e-9, 36.0e-9), "fs_hot": (8.0e-9, 59.0e-9)}
