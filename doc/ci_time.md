@@ -31,6 +31,16 @@ signoff/pending as ci_time.
 
 - Step-bound corners spaced 1.8 times the bound, and the wake-up bench on eight cycles (commit c468a83): screen bench 45 to 22 minutes, total about 410.
 - Step bound by a sine-driven capacitor pair (doc/failures/latch-time-step.md), and the power-up of the start-up bench bounded the same way and solved with KLU (commit fc455b9). The function bench's time points fell by 22 to 30% at every corner (tt 22414 to 17374, fs_hot 28299 to 19768) and the start-up's power-up by 44% (8945 to 5026), yet the function bench's minutes hardly moved. The longer, even steps take more Newton iterations each than the short steps after a breakpoint, and the jobs shared the machine, so the two effects were not separated.
+- Wake-up, screen and detect75 benches on the extracted kit cells (commits fa403fa, 7ae888c, 94a2092), CPU seconds of `signoff sim` one bench and corner at a time, on a machine shared with other runs:
+
+  | Bench | Corner | Before | After | Figures |
+  |---|---|---|---|---|
+  | wakeup | tt / ss_cold / ff_hot / sf_cold / fs_hot | 726 at tt, not run at the others | 324 / 831 / 405 / 657 / 471 | the same to the last digit at tt |
+  | screen | tt / ss_cold / ff_hot / sf_cold / fs_hot | 266 / 307 / 259 / 183 / 395 | 162 / 157 / 164 / 156 / 190 | counts and verdicts the same, level position within 0.02 points |
+  | detect75 | tt / ss_cold / ff_hot / sf_cold / fs_hot | 135 / 130 / 129 / 99 / 189 | 91 / 85 / 87 / 83 / 113 | the same |
+
+  The wake-up bench loads the macro once for both releases and alters PD's source between the two transients, which gave the same waveforms to the last digit at tt (536 s by hand against 726). It runs five cycles first, since every wake-up seen ends in the fifth, and eight only where a release found none (574 s). Its power-down operating point fails the first Newton run and is then found by gmin stepping, which starts afresh, so `option noopiter` skips that run. The point and the run after it were the same to the last digit, and the point took 80 s in place of 135 s (324 s). The screen bench bounds its test pulses at the macro's 40 ps and the ramp before the window at 100 ps (doc/screen.md). The wake-up bench still comes to about 45 minutes for five corners, most of it in the two operating points of the cold corners, where gmin stepping takes several minutes each.
+- Tried and not kept: `option itl1=1000` for the wake-up's operating point (250 s of CPU without converging, stopped); `option bypass=1` on the screen deck (the freeze came 2.4 ns late at tt on the same time points, most likely because the WDG ramp moves about 0.05 mV a step, under the tolerance below which bypass keeps a device's last evaluation); a free step over the screen's ramp (freeze 2.9 ns late at tt); the default sparse solver on the screen deck (131 s against 89 s with KLU); `option noopiter` in the power bench (261 s against 269 s, within the spread of the machine, figures the same).
 
 ## Where the time goes
 

@@ -16,3 +16,16 @@ The macro benches were rerun with every step bound halved (`RETSNAP_STEP=0.5`, `
 Every count and every pass or fail is the same with the bound halved. The access time moves by up to 0.07 ns (3%), because the word line's rise lies outside the bounded read window and its crossing is interpolated over free steps. The WD-to-PCHB gap at ss_cold moves by 106 ps for the same reason, and stays positive. The supply current moves by up to 1.5%.
 
 These runs were made with the earlier bound, a PWL source with corners 1.8 bounds apart inside each window. The bound is now a sine-driven capacitor pair that holds steps to about 0.9 of the same bounds, and every run fails if a step touching a window is longer than its bound (doc/failures/latch-time-step.md). The step check has not been rerun with the new bound.
+
+## Screen and detect75 benches
+
+The screen bench took its own step bound and largest step, so `RETSNAP_STEP` did not reach it before commit 94a2092. Since then both its bounds (40 ps in a test pulse, 100 ps over the ramp span) and its largest step follow the scale. The screen and detect75 benches were run on commit 94a2092 at sf_cold and ss_cold with the normal bound and with `RETSNAP_STEP=0.5` (run folders build/runs, `signoff sim` one bench and corner at a time).
+
+| Bench | Corner | Normal bound | Bound halved |
+|---|---|---|---|
+| screen | sf_cold | 5/3 flip 1, nominal 0, 3/5 flip 0, nominal 0, TOK 1 and 0, position 52.765%, replica gap 0.995 mV, overshoot 0.025 mV, rows open to FROZEN 23.110 ns | 5/3 flip 1, nominal 0, 3/5 flip 0, nominal 0, TOK 1 and 0, position 52.755%, replica gap 0.995 mV, overshoot 0.025 mV, rows open to FROZEN 23.113 ns |
+| screen | ss_cold | 5/3 flip 1, nominal 0, 3/5 flip 0, nominal 0, TOK 1 and 0, position 61.140%, replica gap 1.369 mV, overshoot 0.012 mV, rows open to FROZEN 44.972 ns | 5/3 flip 1, nominal 0, 3/5 flip 0, nominal 0, TOK 1 and 0, position 61.131%, replica gap 1.369 mV, overshoot 0.009 mV, rows open to FROZEN 45.242 ns |
+| detect75 | sf_cold | bridged flip 0, nominal 0 | bridged flip 0, nominal 0 |
+| detect75 | ss_cold | bridged flip 0, nominal 0 | bridged flip 0, nominal 0 |
+
+Every count and every pass or fail is the same with the bound halved, and the level position moves by 0.01 points. The freeze at ss_cold moves by 0.27 ns, most of it from the 100 ps ramp span, where the start of the ramp steps WDG up by about 50 mV. The earlier bound of 20 ps over the whole pulse, halved by hand at tt, moved the freeze by 1 ps.
