@@ -35,6 +35,16 @@ signoff/pending as ci_time.
   - A largest free step of 2 ns (a tenth of the period) in place of 0.5 ns cut the access bench's points to 935 but its CPU time only to 173 s. On the function bench at ss_cold, together with the pulse gap below, the SAE of one readback read rose 6.74 ns after its edge against 6.95 ns with the 0.5 ns step, outside its bounded window, and the run stopped.
   - ngspice bypass slowed the test-level ramp and at fs_hot kept the screens from freezing inside the clock-high time (doc/failures/bypass-test-ramp.md). On the access bench at tt it took 167 s.
   - The test pulse bounded over its first 10 ns and again from 5 ns ahead of the bridged cell's flip, with free steps between. With the 2 ns free step the function bench took 1960 s at tt (14103 points, 1015 in each test cycle against 1871) with every figure as before, yet the bridged cell flipped 46.37 ns into the pulse against 43.99 ns and the pulse ended at 54.77 ns against 52.40 ns, so the free steps moved the ramp. With the 0.5 ns free step the gap alone took 2168 s at ss_cold against 2046 s, every figure as before, and again moved the flip (53.55 ns against 51.29 ns) and the pulse end (59.80 ns against 57.57 ns).
+- Wake-up, screen and detect75 benches on the extracted kit cells (commits fa403fa, 7ae888c, 94a2092), CPU seconds of `signoff sim` one bench and corner at a time, on a machine shared with other runs:
+
+  | Bench | Corner | Before | After | Figures |
+  |---|---|---|---|---|
+  | wakeup | tt / ss_cold / ff_hot / sf_cold / fs_hot | 726 at tt, not run at the others | 324 / 831 / 405 / 657 / 471 | the same to the last digit at tt |
+  | screen | tt / ss_cold / ff_hot / sf_cold / fs_hot | 266 / 307 / 259 / 183 / 395 | 162 / 157 / 164 / 156 / 190 | counts and verdicts the same, level position within 0.02 points |
+  | detect75 | tt / ss_cold / ff_hot / sf_cold / fs_hot | 135 / 130 / 129 / 99 / 189 | 91 / 85 / 87 / 83 / 113 | the same |
+
+  The wake-up bench loads the macro once for both releases and alters PD's source between the two transients, which gave the same waveforms to the last digit at tt (536 s by hand against 726). It runs five cycles first, since every wake-up seen ends in the fifth, and eight only where a release found none (574 s). Its power-down operating point fails the first Newton run and is then found by gmin stepping, which starts afresh, so `option noopiter` skips that run. The point and the run after it were the same to the last digit, and the point took 80 s in place of 135 s (324 s). The screen bench bounds its test pulses at the macro's 40 ps and the ramp before the window at 100 ps (doc/screen.md). The wake-up bench still comes to about 45 minutes for five corners, most of it in the two operating points of the cold corners, where gmin stepping takes several minutes each.
+- Tried and not kept: `option itl1=1000` for the wake-up's operating point (250 s of CPU without converging, stopped); `option bypass=1` on the screen deck (the freeze came 2.4 ns late at tt on the same time points, most likely because the WDG ramp moves about 0.05 mV a step, under the tolerance below which bypass keeps a device's last evaluation); a free step over the screen's ramp (freeze 2.9 ns late at tt); the default sparse solver on the screen deck (131 s against 89 s with KLU); `option noopiter` in the power bench (261 s against 269 s, within the spread of the machine, figures the same).
 
 ## Where the time goes
 
