@@ -6,11 +6,11 @@ import rsmeas
 
 def main():
     where = rsbench.corner()
-    vvdd, _, slope, ok = rsbench.settled_array(where)
-    rsbench.figure("vvdd_ret_v", vvdd)
-    rsbench.figure("vvdd_slope_mv_per_ms", slope)
-    snm = rsbench.butterfly_snm(where, 1, False, vvdd, nominal=True, tag="hold")[0]
-    rsbench.figure("hold_snm_mv", 1e3 * snm if ok else 0.0)
+    point = rsbench.settled_array(where)
+    rsbench.figure("vvdd_ret_v", point.vvdd)
+    rsbench.figure("vvdd_slope_mv_per_ms", point.slope)
+    snm = rsbench.butterfly_snm(where, 1, False, point.vvdd, nominal=True, tag="hold")[0]
+    rsbench.figure("hold_snm_mv", 1e3 * snm if point.ok else 0.0)
 
 
 if __name__ == "__main__":

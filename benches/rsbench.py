@@ -435,9 +435,14 @@ def pattern_word(row):
 
 
 def cell_nodesets(where, prefix, high, words=pattern_word, hold_low=False):
-    """The stored pattern as nodesets. With hold_low the low node of each cell is held by .ic
-    through the transient's operating point, which keeps the cells from a metastable point
-    without forcing the high node above the level that VVDD settles to."""
+    """The stored pattern as a nodeset on the high node of each cell. With hold_low the low node
+    is also held at 0 by .ic through a transient's operating point.
+
+    The low node is left free otherwise, because ngspice forces each nodeset or .ic node by
+    clearing its matrix row against every node of the circuit, in each iteration where the
+    force applies. The 256 .ic nodes held through every iteration made the array's operating
+    point take 45 s of CPU at tt, and the high nodes alone take about 20 s.
+    """
     lines = []
     for row in range(ROWS):
         for bit in range(WIDTH):
@@ -445,8 +450,14 @@ def cell_nodesets(where, prefix, high, words=pattern_word, hold_low=False):
             q, qb = where.cell(bit, row, "q", prefix), where.cell(bit, row, "qb", prefix)
             high_node, low_node = (q, qb) if one else (qb, q)
             lines.append(f".nodeset v({high_node})={high}")
-            lines.append(f".ic v({low_node})=0" if hold_low else f".nodeset v({low_node})=0")
+            if hold_low:
+                lines.append(f".ic v({low_node})=0")
     return lines
+
+
+def cell_vectors(where=None):
+    """Both storage nodes of every cell, as vectors for a save line."""
+    return " ".join(f"v({_node(where, bit, row, 'q')}) v({_node(where, bit, row, 'qb')})" for bit in range(WIDTH) for row in range(ROWS))
 
 
 def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=False, klu=False):
@@ -520,30 +531,43 @@ def power_down_nodesets(where, trim, prefix="", hold_low=False, words=pattern_wo
     return lines + cell_nodesets(where, prefix, round(level, 4), words, hold_low)
 
 
+@dataclass
+class Settled:
+    """A power-down point and the transient that checks it."""
+
+    start: float                            # VVDD at the operating point, V
+    vvdd: float                             # VVDD at the end of the check, V
+    current: float                          # retention current at the end, A
+    slope: float                            # V/s over the last half of the check
+    undecided: int                          # cells whose nodes end less than 0.1 V apart
+    text: str                               # the run's log
+    ok: bool                                # settled below 1 mV/ms with every cell decided
+
+
 def settled_array(where, trim=0b100, tag="settle", stop=100e-6, mismatch=False, probes=(), words=pattern_word):
     """Settled VVDD in power-down from a DC operating point, checked by a transient started there.
 
-    Returns (vvdd, retention current in A, slope in V/s over the last half of the run, settled).
-    The level counts as settled below 1 mV/ms. words gives the stored word of each row. With
-    probes, those control lines run after the transient and the run's log is returned as a
-    fifth element.
+    The point counts as settled when VVDD moves less than 1 mV/ms over the last half of the run
+    and no cell is left undecided. words gives the stored word of each row, and probes are
+    control lines run after the transient; they can read the cells but no other node.
     """
-    lines = power_down_nodesets(where, trim, hold_low=True, words=words)
+    lines = power_down_nodesets(where, trim, words=words)
     if mismatch:
         # With mismatch the first Newton run needs more than the default 100 iterations, after
         # which ngspice falls into dynamic gmin stepping, unfinished after 7 minutes at ff_hot.
         lines.append(".option itl1=1000")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 100:.4g}",
-              f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)"]
-    lines += list(probes) + ["quit", ".endc"]
+    # Only VVDD, the supplies and the cells are kept: the control lines that read the cells
+    # look each vector up by name, which took 23 s at tt with every node of the array saved.
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v(vvdd) i(vvddm) i(vhdr) {cell_vectors(where)}",
+              f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 20:.4g}", f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)"]
+    lines += undecided_lines(where) + list(probes) + ["quit", ".endc"]
     text = ngspice(where, tag, array_deck(where, trim, analysis="\n".join(lines), mismatch=mismatch))
     waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"], stop)
     time, vvdd = waves["vvdd"]
-    ok, slope = rsmeas.settled(time, vvdd, stop / 2, 1.0)
+    steady, slope = rsmeas.settled(time, vvdd, stop / 2, 1.0)
+    undecided = read_undecided(text)
     current = -(waves["ivddm"][1][-1] + waves["ivhdr"][1][-1])
-    if probes:
-        return vvdd[-1], current, slope, ok, text
-    return vvdd[-1], current, slope, ok
+    return Settled(vvdd[0], vvdd[-1], current, slope, undecided, text, steady and undecided == 0)
 
 
 def _node(where, bit, row, node):

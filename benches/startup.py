@@ -74,6 +74,7 @@ def main():
     # state shows. Gear's damping holds a cell at its metastable point once the step is long,
     # so trapezoidal steps are used.
     control = ramp_bound() + [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
+                             f"save v(vvdd) {rsbench.cell_vectors(where)}",
                              f"tran {STOP / 3000:.4g} {STOP:.4g} 0 {STOP / 300:.4g} uic", "wrdata startup.dat v(vvdd)"]
     control += rsbench.undecided_lines(where) + rsbench.word_lines(where) + draw_lines(where) + ["quit", ".endc"]
     text = rsbench.ngspice(where, "startup", rsbench.array_deck(where, analysis="\n".join(control), ramp=RAMP, mismatch=True, klu=True))
@@ -88,13 +89,12 @@ def main():
     # the same states. With mismatch a cell's leakage depends on its state, and another pattern
     # moves VVDD by itself.
     words = rsbench.read_words(text)
-    entered, _, slope, ok, entry_text = rsbench.settled_array(where, mismatch=True, words=lambda row: words[row],
-                                                              probes=rsbench.undecided_lines(where) + rsbench.word_lines(where) + draw_lines(where))
-    if rsbench.read_words(entry_text) != words:
+    entry = rsbench.settled_array(where, mismatch=True, words=lambda row: words[row], probes=rsbench.word_lines(where) + draw_lines(where))
+    if rsbench.read_words(entry.text) != words:
         raise rsmeas.MeasureError("the entry run lost the words that the power-up left")
-    entry_undecided = rsbench.read_undecided(entry_text)
-    if device_draws(where, text) != device_draws(where, entry_text):
+    if device_draws(where, text) != device_draws(where, entry.text):
         raise rsmeas.MeasureError("the power-up and entry runs drew different devices")
+    entered, slope, ok, entry_undecided = entry.vvdd, entry.slope, entry.ok, entry.undecided
 
     rsbench.figure("vvdd_powerup_v", powered)
     rsbench.figure("vvdd_entry_v", entered)

@@ -209,3 +209,31 @@ def test_unbounded_reads_are_named_by_cycle():
     with pytest.raises(rsbench.Unbounded) as caught:
         rsbench.check_bounded(macro, (2e-9, 3.5e-9), (times + [macro.stop()], levels + [0.0]), VDD)
     assert caught.value.cycles == [1]
+
+
+def flat_corner(tmp_path):
+    where = rsbench.Corner("tt", VDD, 25, "", tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    return rsbench.netlist_view(where, ".subckt rs_slice WL0 VSS\nX0 xc0_q xc0_qb VSS VSS sky130_fd_pr__nfet_01v8\n.ends\n")
+
+
+def test_cell_nodesets_seed_the_high_node_only(tmp_path):
+    where = flat_corner(tmp_path)
+    lines = rsbench.cell_nodesets(where, "", 0.92, words=lambda row: 0x0001 if row == 0 else 0)
+    assert len(lines) == rsbench.WIDTH * rsbench.ROWS
+    assert ".nodeset v(xs0.xc0_q)=0.92" in lines and ".nodeset v(xs1.xc0_qb)=0.92" in lines
+    assert not any("v(xs0.xc0_qb)" in line or line.startswith(".ic") for line in lines)
+
+
+def test_cell_nodesets_hold_the_low_node_on_request(tmp_path):
+    where = flat_corner(tmp_path)
+    lines = rsbench.cell_nodesets(where, "xr.", 0.92, words=lambda row: 0x0001 if row == 0 else 0, hold_low=True)
+    assert ".nodeset v(xr.xs0.xc0_q)=0.92" in lines and ".ic v(xr.xs0.xc0_qb)=0" in lines
+    assert ".ic v(xr.xs1.xc0_q)=0" in lines
+    assert len([line for line in lines if line.startswith(".ic")]) == rsbench.WIDTH * rsbench.ROWS
+
+
+def test_cell_vectors_name_both_nodes_of_every_cell(tmp_path):
+    names = rsbench.cell_vectors(flat_corner(tmp_path)).split()
+    assert len(set(names)) == 2 * rsbench.WIDTH * rsbench.ROWS
+    assert "v(xs15.xc15_qb)" in names and "v(xs0.xc0_q)" in names
+    assert "v(xs3.xc7.q)" in rsbench.cell_vectors().split()

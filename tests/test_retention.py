@@ -1,0 +1,24 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import retention  # noqa: E402
+import rsmeas  # noqa: E402
+
+
+def test_level_read_from_log():
+    assert retention.read_level("level = 8.2168958e-01\nundecided = 0.0000000000e+00\n", 0) == pytest.approx(0.82168958)
+
+
+def test_level_with_undecided_cells_fails():
+    with pytest.raises(rsmeas.MeasureError, match="metastable"):
+        retention.read_level("level = 7.0356e-01\nundecided = 1.28e+02\n", 2)
+
+
+def test_level_missing_twice_or_garbled_fails():
+    for text in ["undecided = 0\n", "level = 0.9\nlevel = 0.8\nundecided = 0\n", "level = nan\nundecided = 0\n", "level = 1e3\nundecided = 0\n",
+                 "level = 0.9\n"]:
+        with pytest.raises(rsmeas.MeasureError):
+            retention.read_level(text, 4)
