@@ -11,11 +11,9 @@ DEFAULT = 0b100
 
 def code_level(where, code):
     """VVDD at the DC operating point of header and array at one code."""
-    analysis = rsbench.power_down_nodesets(where, code) + [
-        ".control", f"save v(vvdd) {rsbench.cell_vectors(where)}", "tran 1n 2n", "let level = v(vvdd)[0]", "echo level = $&level"]
-    analysis += rsbench.undecided_lines(where) + ["quit", ".endc"]
-    text = rsbench.ngspice(where, f"code{code}", rsbench.array_deck(where, code, analysis="\n".join(analysis)))
-    return read_level(text, code)
+    control = [".control", f"save v(vvdd) {rsbench.cell_vectors(where)}", "tran 1n 2n", "let level = v(vvdd)[0]", "echo level = $&level"]
+    control += rsbench.undecided_lines(where) + ["quit", ".endc"]
+    return read_level(rsbench.power_down_run(where, code, f"code{code}", control), code)
 
 
 def read_level(text, code):

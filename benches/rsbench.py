@@ -544,6 +544,35 @@ class Settled:
     ok: bool                                # settled below 1 mV/ms with every cell decided
 
 
+# Notes that ngspice prints when Newton from the nodesets failed and it stepped gmin or sources.
+FALLBACK = re.compile(r"(?m)^Note: (Starting (dynamic gmin|true gmin|source) stepping|Transient op started)")
+
+
+def fell_back(text):
+    """Whether a run's operating point came from gmin or source stepping rather than Newton."""
+    return FALLBACK.search(text) is not None
+
+
+def power_down_run(where, trim, tag, control, mismatch=False, words=pattern_word):
+    """One deck of header and array at a power-down point; control must print the undecided count.
+
+    The point is first seeded on the high nodes alone. Where Newton fails from there, ngspice
+    steps gmin and can leave every cell metastable (code 011 at ss_cold), so the run is
+    repeated with each low node held by .ic as well, which costs about twice the CPU.
+    """
+    for hold_low in (False, True):
+        lines = power_down_nodesets(where, trim, hold_low=hold_low, words=words)
+        if mismatch:
+            # With mismatch the first Newton run needs more than the default 100 iterations,
+            # after which ngspice falls into dynamic gmin stepping, unfinished after 7 minutes
+            # at ff_hot.
+            lines.append(".option itl1=1000")
+        text = ngspice(where, f"{tag}_held" if hold_low else tag, array_deck(where, trim, analysis="\n".join(lines + control), mismatch=mismatch))
+        if not fell_back(text) and read_undecided(text) == 0:
+            break
+    return text
+
+
 def settled_array(where, trim=0b100, tag="settle", stop=100e-6, mismatch=False, probes=(), words=pattern_word):
     """Settled VVDD in power-down from a DC operating point, checked by a transient started there.
 
@@ -551,17 +580,12 @@ def settled_array(where, trim=0b100, tag="settle", stop=100e-6, mismatch=False, 
     and no cell is left undecided. words gives the stored word of each row, and probes are
     control lines run after the transient; they can read the cells but no other node.
     """
-    lines = power_down_nodesets(where, trim, words=words)
-    if mismatch:
-        # With mismatch the first Newton run needs more than the default 100 iterations, after
-        # which ngspice falls into dynamic gmin stepping, unfinished after 7 minutes at ff_hot.
-        lines.append(".option itl1=1000")
     # Only VVDD, the supplies and the cells are kept: the control lines that read the cells
     # look each vector up by name, which took 23 s at tt with every node of the array saved.
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save v(vvdd) i(vvddm) i(vhdr) {cell_vectors(where)}",
-              f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 20:.4g}", f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)"]
-    lines += undecided_lines(where) + list(probes) + ["quit", ".endc"]
-    text = ngspice(where, tag, array_deck(where, trim, analysis="\n".join(lines), mismatch=mismatch))
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save v(vvdd) i(vvddm) i(vhdr) {cell_vectors(where)}",
+               f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 20:.4g}", f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)"]
+    control += undecided_lines(where) + list(probes) + ["quit", ".endc"]
+    text = power_down_run(where, trim, tag, control, mismatch, words)
     waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"], stop)
     time, vvdd = waves["vvdd"]
     steady, slope = rsmeas.settled(time, vvdd, stop / 2, 1.0)

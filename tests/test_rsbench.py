@@ -237,3 +237,10 @@ def test_cell_vectors_name_both_nodes_of_every_cell(tmp_path):
     assert len(set(names)) == 2 * rsbench.WIDTH * rsbench.ROWS
     assert "v(xs15.xc15_qb)" in names and "v(xs0.xc0_q)" in names
     assert "v(xs3.xc7.q)" in rsbench.cell_vectors().split()
+
+
+def test_fallback_to_stepping_seen_in_the_log():
+    assert rsbench.fell_back("Note: Compatibility modes selected: hs a\nNote: Starting dynamic gmin stepping\n")
+    assert rsbench.fell_back("Warning: source stepping failed\nNote: Transient op started\n")
+    assert rsbench.fell_back("Note: Starting source stepping\n")
+    assert not rsbench.fell_back("Note: Compatibility modes selected: hs a\nInitial Transient Solution\nundecided = 0\n")
