@@ -46,6 +46,31 @@ signoff/pending as ci_time.
   The wake-up bench loads the macro once for both releases and alters PD's source between the two transients, which gave the same waveforms to the last digit at tt (536 s by hand against 726). It runs five cycles first, since every wake-up seen ends in the fifth, and eight only where a release found none (574 s). Its power-down operating point fails the first Newton run and is then found by gmin stepping, which starts afresh, so `option noopiter` skips that run. The point and the run after it were the same to the last digit, and the point took 80 s in place of 135 s (324 s). The screen bench bounds its test pulses at the macro's 40 ps and the ramp before the window at 100 ps (doc/screen.md). The wake-up bench still comes to about 45 minutes for five corners, most of it in the two operating points of the cold corners, where gmin stepping takes several minutes each.
 - Tried and not kept: `option itl1=1000` for the wake-up's operating point (250 s of CPU without converging, stopped); `option bypass=1` on the screen deck (the freeze came 2.4 ns late at tt on the same time points, most likely because the WDG ramp moves about 0.05 mV a step, under the tolerance below which bypass keeps a device's last evaluation); a free step over the screen's ramp (freeze 2.9 ns late at tt); the default sparse solver on the screen deck (131 s against 89 s with KLU); `option noopiter` in the power bench (261 s against 269 s, within the spread of the machine, figures the same).
 
+## Power-down benches
+
+The retention, hold and start-up benches each take an operating point of header and array in power-down (16,698 equations). Every cell's high node was set by .nodeset and its low node held at 0 V by .ic. ngspice forces such a node by clearing its matrix row against every equation, in each Newton iteration where the force applies, and an .ic applies in every iteration of a transient's operating point. That came to about 1 s an iteration and 45 s of the 61 s that a code level of the retention bench took at tt. The points are now seeded on the high node alone, and a point is repeated with the .ic hold where ngspice reports gmin or source stepping or any cell ends undecided (doc/failures/power-down-point-seeding.md). Only VVDD, the supplies and the cells are saved, since the control lines that read the 512 cell nodes took 23 s with every node saved and under 1 s without.
+
+CPU seconds (user and system) of one bench at one corner, from `/usr/bin/time` on `signoff sim`, on a machine shared with other runs. The figure in brackets is the same code on commit 43459ff, run while the machine carried nine or more jobs on its eight cores, and shows how far CPU time moves with load. The ss_cold figure of 700 s includes the repeated code-011 point.
+
+| Bench | Corner | Before | After | Figures before | Figures after |
+|---|---|---|---|---|---|
+| retention | tt | 583 | 326 (436) | code 000 0.82169 V, step 22.153 mV, range 175.22 mV, 29.193 nA | code 000 0.82169 V, step 22.158 mV, range 175.22 mV, 29.193 nA |
+| retention | ss_cold | 839 | 700 (1116) | code 000 0.92553 V, step 19.68 mV, range 158.32 mV, 22.177 nA | code 000 0.92552 V, step 19.67 mV, range 158.34 mV, 22.176 nA |
+| hold | tt | 70 | 42 (76) | 396.70 mV | 396.70 mV |
+| hold | ss_cold | 70 | 33 (62) | 445.07 mV | 445.08 mV |
+| startup | tt | 344 | 247 (348) | split 0.0127 mV, 0 undecided | split 0.0090 mV, 0 undecided |
+| startup | ss_cold | 365 | 249 (305) | split 0.0066 mV, 0 undecided | split 0.0104 mV, 0 undecided |
+
+At ff_hot on commit 43459ff the retention bench took 648 s, with codes 000 and 001 repeated with the hold after every cell ended metastable, and the hold bench took 46 s (240.96 mV). At ss_cold the code-011 point fell into gmin stepping from the lighter seed (122 s) and was repeated with the hold, so the retention bench saved less there than at tt. The slope over the last half of the check is now 0.07 mV/ms at tt and 0.11 at ss_cold against 0.009 and 0.008 before, because Newton stops further from the settled level without the hold, and the limit is 1 mV/ms.
+
+Tried and not kept:
+
+- The eight codes as `alter` steps in one ngspice process, seeded from code 100: code 010 fell into gmin stepping at tt and gave 0.704 V against 0.870 V.
+- A DC sweep of the code through B-source trim bits from one seeded point: about 60 Newton iterations a code at the cost of seeded ones, 50 s for two points at tt.
+- The cells set by the OFF flag of one pull-down each: gmin stepping, every cell metastable.
+- A larger iteration limit (itl1=400) with gmin and source stepping off at ss_cold code 011: Newton still failed, and ngspice's transient operating point gave 0.939 V with every cell decided against 0.995 V. The bench counts that note as a fallback too.
+- `option bypass=1` on the start-up power-up: 8% less CPU in the power-up at tt (204 to 188 s), but VVDD at the end moved from 0.90063 to 0.90151 V and the split from 0.009 to 0.900 mV.
+
 ## Where the time goes
 
 A whole-macro time point costs about 85 ms of one core at tt: about 5.4 Newton iterations, each
