@@ -25,11 +25,11 @@ SAE_DELAY = {"tt": 4.36e-9, "ss_cold": 7.08e-9, "ff_hot": 3.12e-9, "sf_cold": 6.
 SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
 # screens of the function bench (test_end_ns), which end later than those of the screen bench.
-# tt and ss_cold were retaken with the kit cells extracted; ff_hot, sf_cold and fs_hot are
+# tt, ss_cold and fs_hot were retaken with the kit cells extracted; ff_hot and sf_cold are
 # still from the plain kit cells, which ended the pulse 2.3 and 2.6 ns earlier at tt and ss_cold.
 # The step bound covers the pulse up to 5 ns after it, and every run checks that TMR fell
 # inside; another corner gets the whole clock-high time.
-TEST_END = {"tt": 52.4e-9, "ss_cold": 57.6e-9, "ff_hot": 53.1e-9, "sf_cold": 31.9e-9, "fs_hot": 106.1e-9}
+TEST_END = {"tt": 52.4e-9, "ss_cold": 57.6e-9, "ff_hot": 53.1e-9, "sf_cold": 31.9e-9, "fs_hot": 108.7e-9}
 TEST_AFTER = 5e-9
 
 
@@ -578,14 +578,14 @@ def fell_back(text):
     return FALLBACK.search(text) is not None
 
 
-def power_down_run(where, trim, tag, control, mismatch=False, words=pattern_word):
+def power_down_run(where, trim, tag, control, mismatch=False, words=pattern_word, holds=(False, True)):
     """One deck of header and array at a power-down point; control must print the undecided count.
 
     The point is first seeded on the high nodes alone. Where Newton fails from there, ngspice
     steps gmin and can leave every cell metastable (code 011 at ss_cold), so the run is
     repeated with each low node held by .ic as well, which costs about twice the CPU.
     """
-    for hold_low in (False, True):
+    for hold_low in holds:
         lines = power_down_nodesets(where, trim, hold_low=hold_low, words=words)
         if mismatch:
             # With mismatch the first Newton run needs more than the default 100 iterations,
@@ -598,7 +598,7 @@ def power_down_run(where, trim, tag, control, mismatch=False, words=pattern_word
     return text
 
 
-def settled_array(where, trim=0b100, tag="settle", stop=100e-6, mismatch=False, probes=(), words=pattern_word):
+def settled_array(where, trim=0b100, tag="settle", stop=100e-6, mismatch=False, probes=(), words=pattern_word, holds=(False, True)):
     """Settled VVDD in power-down from a DC operating point, checked by a transient started there.
 
     The point counts as settled when VVDD moves less than 1 mV/ms over the last half of the run
@@ -610,7 +610,7 @@ def settled_array(where, trim=0b100, tag="settle", stop=100e-6, mismatch=False, 
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"save v(vvdd) i(vvddm) i(vhdr) {cell_vectors(where)}",
                f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 20:.4g}", f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)"]
     control += undecided_lines(where) + list(probes) + ["quit", ".endc"]
-    text = power_down_run(where, trim, tag, control, mismatch, words)
+    text = power_down_run(where, trim, tag, control, mismatch, words, holds)
     waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"], stop)
     time, vvdd = waves["vvdd"]
     steady, slope = rsmeas.settled(time, vvdd, stop / 2, 1.0)

@@ -89,7 +89,10 @@ def main():
     # the same states. With mismatch a cell's leakage depends on its state, and another pattern
     # moves VVDD by itself.
     words = rsbench.read_words(text)
-    entry = rsbench.settled_array(where, mismatch=True, words=lambda row: words[row], probes=rsbench.word_lines(where) + draw_lines(where))
+    # The low nodes are held from the start here. Unheld, a mismatched cell at fs_hot settled
+    # into the other state, decided, so no undecided count sent the run to the held repeat.
+    entry = rsbench.settled_array(where, mismatch=True, words=lambda row: words[row], probes=rsbench.word_lines(where) + draw_lines(where),
+                                  holds=(True,))
     if rsbench.read_words(entry.text) != words:
         raise rsmeas.MeasureError("the entry run lost the words that the power-up left")
     if device_draws(where, text) != device_draws(where, entry.text):
