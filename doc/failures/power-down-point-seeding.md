@@ -7,3 +7,5 @@ With the .nodeset on the high node alone, the point at tt took about 20 s and ga
 The benches now repeat a point with the low nodes held by .ic whenever ngspice reports gmin or source stepping or any cell ends undecided, so that point costs what it did before and the others cost less than half.
 
 Three other ways were tried at tt and not kept. The cells set by the OFF flag of one pull-down each, in place of their nodesets, fell into gmin stepping and left every cell metastable. The eight codes as `alter` steps in one ngspice process, every point seeded from code 100, fell into gmin stepping at code 010 and gave 0.704 V against 0.870 V. A DC sweep of the code from one seeded point took about 60 Newton iterations a code, each as costly as a seeded one, so it was slower than a process a code.
+
+The start-up bench's entry run failed at fs_hot without the hold: with mismatch on, one cell settled into the other state, fully decided, so no undecided count sent the point to the held repeat, and the bench stopped because the entry run had lost a word that the power-up left. The entry run now holds the low nodes from the start, as before, and took 290 s of CPU at fs_hot with a split of 0.00005 mV (scratch run of commit 4ca7207). The retention and hold benches store the fixed pattern without mismatch and keep the unheld first try.
