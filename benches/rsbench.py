@@ -25,11 +25,11 @@ SAE_DELAY = {"tt": 4.36e-9, "ss_cold": 7.08e-9, "ff_hot": 3.12e-9, "sf_cold": 6.
 SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
 # screens of the function bench (test_end_ns), which end later than those of the screen bench.
-# tt, ss_cold and fs_hot were retaken with the kit cells extracted; ff_hot and sf_cold are
-# still from the plain kit cells, which ended the pulse 2.3 and 2.6 ns earlier at tt and ss_cold.
+# Retaken with the kit cells extracted, which end the pulse 1.4 to 3.6 ns later than the plain
+# cells did.
 # The step bound covers the pulse up to 5 ns after it, and every run checks that TMR fell
 # inside; another corner gets the whole clock-high time.
-TEST_END = {"tt": 52.4e-9, "ss_cold": 57.6e-9, "ff_hot": 53.1e-9, "sf_cold": 31.9e-9, "fs_hot": 108.7e-9}
+TEST_END = {"tt": 52.4e-9, "ss_cold": 57.6e-9, "ff_hot": 54.5e-9, "sf_cold": 35.5e-9, "fs_hot": 108.7e-9}
 TEST_AFTER = 5e-9
 
 

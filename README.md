@@ -39,9 +39,10 @@ built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-23 (commit fc455b9). Every macro bench
-simulates the column slice from its Magic extraction (capacitance only); the other blocks are
-schematic netlists (xschem leaf cells, SPICE levels above). The clock ran at 50 MHz in every
+Figures from the clean-clone run of `.ci/run` on 2026-12-24 (commit 4ca7207). Every macro bench
+simulates the column slice and every kit cell from their extraction (capacitance only,
+doc/kit_cells.md); our other blocks are schematic netlists (xschem leaf cells, SPICE levels
+above). The clock ran at 50 MHz in every
 macro bench except power (10 MHz), and test cycles had a clock-high time of 120 ns. The
 sign-off verdict was SIGNOFF OPEN for `retsnap.toml`, with exactly the rows of
 `signoff/pending` failing, and SIGNOFF PASS for `rs_slice.toml`.
@@ -53,36 +54,36 @@ sign-off verdict was SIGNOFF OPEN for `retsnap.toml`, with exactly the rows of
 | bridged cell flips at 3/5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | nominal cells flipped at 5/3 | 0 | 0 | 0 | 0 | 0 | 0 |
 | VVDD sag in a test pulse (mV) | 50 | 26.3 | 16.8 | 40.9 | 14.4 | 26.8 |
-| access, WL to SAO or SAOB (ns) | 5 | 1.37 | 2.49 | 1.09 | 2.36 | 1.76 |
-| bitline split at SAE (mV) | 100 or more | 1573 | 1459 | 1749 | 1450 | 1406 |
+| access, WL to SAO or SAOB (ns) | 5 | 1.90 | 3.26 | 1.17 | 3.12 | 1.91 |
+| bitline split at SAE (mV) | 100 or more | 1615 | 1471 | 1768 | 1460 | 1436 |
 | read SNM, worst of 64 x 4 cells, worst corner (mV) | 60 | 281.9 at sf_cold | | | | |
 | sense amplifier offset sigma, 64 samples, worst corner (mV) | 15 | 12.52 at fs_hot | | | | |
 | hold SNM at code 100 (mV) | 120 | 397 | 445 | 241 | 336 | 199 |
 | VVDD at code 100 (V) | | 0.922 | 1.019 | 0.658 | 0.917 | 0.689 |
 | retention current, code 100 (nA) | 1000 (300 stretch) at ff_hot | 29.2 | 22.2 | 194.0 | 21.1 | 443.8 |
-| clamp start-up split (mV) | 20 | 0.011 | 0.006 | 0.000 | 0.019 | 0.000 |
-| wake-up to first correct read (ns) | 300 | 68.6 | 70.7 | 67.8 | 70.3 | 69.3 |
-| supply current, 10 MHz R/W (uA) | 50 at tt | 60.5 (unmet) | | | | |
-| stretch: bridged cell at 75% flagged | 1 or more | 0 | 0 | 0 | 0 | 0 |
+| clamp start-up split (mV) | 20 | 0.009 | 0.010 | 0.000 | 0.038 | 0.000 |
+| wake-up to first correct read (ns) | 300 | 69.9 | 72.8 | 68.5 | 72.5 | 70.8 |
+| supply current, 10 MHz R/W (uA) | 50 at tt | 66.6 (unmet) | | | | |
+| stretch: bridged cell at 75% flagged | 1 or more | 1 | 0 | 0 | 0 | 0 |
 | stretch: nominal flips in the 75% screen | 0 | 0 | 0 | 0 | 0 | 0 |
 
 | Screen bench row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| frozen level in the window (%) | 40 to 90 | 43.8 | 61.1 | 80.0 | 52.7 | 50.1 |
-| replica against array level (mV) | 2 | 1.68 | 1.37 | 2.69 | 0.98 | 3.94 |
-| overshoot after FROZEN (mV) | 3 | 2.47 | 0.01 | 0.01 | 0.03 | 2.07 |
+| frozen level in the window (%) | 40 to 90 | 43.8 | 61.1 | 80.0 | 52.8 | 50.1 |
+| replica against array level (mV) | 2 | 1.68 | 1.37 | 2.70 | 1.00 | 3.94 |
+| overshoot after FROZEN (mV) | 3 | 2.46 | 0.01 | 0.00 | 0.03 | 2.07 |
 | TOK, long and short clock-high time | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | bridged cell flips at 3/5 (column) | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The screen rows of the project's own come from the `screen` bench on one extracted slice, a
 schematic nominal column standing in for the other fourteen, the replica and the header with
-the whole test current. The replica sits 2.69 and 3.94 mV from the array column at ff_hot and
+the whole test current. The replica sits 2.70 and 3.94 mV from the array column at ff_hot and
 fs_hot (2 mV allowed), and its flip level has a mismatch sigma of 7.27 mV at tt (2 mV
-allowed). The supply current is over its limit with the extracted slice (45.5 uA on the
-schematic with estimated wire), and the 75% stretch screen flags the bridged cell at no corner
-(it did at tt, ff_hot and sf_cold on the schematic slice). These stand in `signoff/pending` or
-are reported as they stand, with their causes in doc/screen.md and
-doc/failures/supply-current-extracted.md.
+allowed). The supply current is over its limit with the extracted slice and kit cells (45.5 uA
+on the schematic with estimated wire and plain kit cells), and the 75% stretch screen flags the
+bridged cell at tt only. The sign-off takes about 365 CPU minutes, over its 150-minute aim
+(doc/ci_time.md). These stand in `signoff/pending` or are reported as they stand, with their
+causes in doc/screen.md, doc/ci_time.md and doc/failures/supply-current-extracted.md.
 
 The drawn slice (`signoff/rs_slice.toml`) is DRC clean and matches its schematic, and its
 access time on the extraction alone is 1.99 ns at tt, 3.39 at ss_cold, 1.38 at ff_hot, 3.07 at
@@ -123,4 +124,4 @@ not built yet, which CI prints.
 | benches/ | command benches and decks, their deck builder and measurement code |
 | signoff/ | configurations, the copies of the locked limits, pending list |
 | tests/ | tests of the measurement code; faults/ holds the planted faults |
-| doc/ | design review, screen, slice layout, clamp start-up, crossings, retention window, failure notes, CI time |
+| doc/ | design review, screen, slice layout, kit cells, clamp start-up, crossings, retention window, failure notes, CI time |

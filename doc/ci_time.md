@@ -1,31 +1,46 @@
 # CI time
 
-Run time of each bench in the clean-clone run of `.ci/run` on 2026-12-23 (commit fc455b9), taken
-from the first and last file times of every run folder under build/signoff/retsnap. Each run is
-one single-threaded ngspice job with its Python, and `make signoff` ran up to six jobs at once,
-since a whole-macro transient holds about 3.5 GB. The times are wall times of jobs sharing the
-machine, so a bench's figure moves by 10 to 20% between runs with no change to it.
+Run time of each bench in the clean-clone runs of `.ci/run`, taken from the first and last file
+times of every run folder under build/signoff/retsnap. Each run is one single-threaded ngspice
+job with its Python, and `make signoff` ran up to six jobs at once on 8 cores, since a
+whole-macro transient holds about 3.5 GB. The times are wall times of jobs sharing the machine,
+so a bench's figure moves by 10 to 20% between runs with no change to it. The run of commit
+fc455b9 simulated the kit cells from the kit's plain SPICE, and the run of commit 4ca7207 from
+their extracted layout (doc/kit_cells.md), which costs every macro bench more.
 
-| Bench | Runs | Minutes, all runs | Longest run (min) | Previous run (commit c468a83) |
+| Bench | Runs | fc455b9, plain cells (min) | 4ca7207, extracted cells (min) | Longest run in 4ca7207 (min) |
 |---|---|---|---|---|
-| function | 5 corners | 170 | 34.6 | 174 |
-| wakeup | 5 corners | 40 | 9.9 | 37 |
-| retention | 5 corners | 48 | 13.7 | 48 |
-| startup | 5 corners | 29 | 7.2 | 53 |
-| screen | 5 corners | 15 | 3.5 | 22 |
-| access | 5 corners | 14 | 3.0 | 12 |
-| snm | 64 samples at 5 corners | 12 | 0.1 | 9 |
-| detect75 | 5 corners | 10 | 2.7 | 13 |
-| sa_offset | 64 samples at 5 corners | 8 | 0.03 | 5 |
-| hold | 5 corners | 8 | 2.6 | 6 |
-| replica | 20 samples at tt | 5 | 0.3 | 5 |
-| power | tt | 4 | 4.1 | 4 |
-| faults | SAE fault and bitcell fault, each a rerun of the benches it fails | 10 | 5.3 | about 21 (estimated) |
+| function | 5 corners | 170 | 166 | 34.0 |
+| retention | 5 corners | 48 | 44 | 13.7 |
+| wakeup | 5 corners | 40 | 33 | 8.4 |
+| startup | 5 corners | 29 | 28 | 6.2 |
+| screen | 5 corners | 15 | 14 | 3.0 |
+| access | 5 corners | 14 | 12 | 2.7 |
+| snm | 64 samples at 5 corners | 12 | 10 | 0.1 |
+| detect75 | 5 corners | 10 | 7 | 1.5 |
+| sa_offset | 64 samples at 5 corners | 8 | 8 | 0.03 |
+| hold | 5 corners | 8 | 4 | 1.0 |
+| replica | 20 samples at tt | 5 | 6 | 0.3 |
+| power | tt | 4 | 4 | 4.4 |
+| faults | SAE fault and bitcell fault, each a rerun of the benches it fails | 10 | 28 | |
+| rs_slice.toml | DRC, LVS, slice_access, contact fault | | under 1 | |
 
-The macro sign-off took 3934 s for its spec group and 4267 s for both configurations, about
-380 CPU minutes in all. That is still over the 30-minute aim and the 150-minute CPU aim, and on
-a machine with two cores it would pass the 120 minutes that a CI run may take. It stands in
-signoff/pending as ci_time.
+The run of 4ca7207 took 3626 s for the macro's spec group, 337 s for its faults and 3978 s for
+both configurations, about 365 CPU minutes in all (335 in the spec group, 28 in the faults
+folders, counted the same way). The faults took longer than before because the SAE fault's
+access runs now go to their end at every corner. The sign-off is still well over the 30-minute
+aim and the 150-minute CPU aim, so on a machine with two cores it would pass the 120 minutes
+that a CI run may take. It stands in signoff/pending as ci_time. The run on two cores
+(`taskset -c 0,1 .ci/run`) was therefore not made.
+
+The function bench did not get faster. One bench at one corner, it costs about 2050 to 2350 CPU
+seconds on the extracted cells, 16,000 to 17,000 time points at some 5.7 Newton iterations each,
+and every change of the step control that was tried either moved a decision or saved nothing
+(below). On an access deck at tt, a longer largest step (937 points against 1111) and a looser
+truncation tolerance (`trtol=14`, 751 points) each left the Newton iterations at about 5,300
+against 5,900, since the iterations follow the switching events more than the step count, and
+`method=gear` took 7,600 (scratch decks, ngspice's own `rusage`). The macro's cost per iteration
+is the load of its several thousand MOS devices (matrix load 104 of a 136 s transient).
 
 ## Attempts
 
@@ -73,11 +88,20 @@ Tried and not kept:
 
 ## Where the time goes
 
-A whole-macro time point costs about 85 ms of one core at tt: about 5.4 Newton iterations, each
-a load of some 3000 BSIM4 devices and a KLU solve of 25,400 equations (ngspice's own accounting
-on a 0.5 us piece of the function bench, scratch run). The function bench takes about 17,000
-points a corner for its 103 cycles, so it cannot come under 150 minutes for five corners by step
-control alone. What is left to try is fewer cycles in the whole macro (the screens and the
-march on one half-array row set), the retention code levels from one deck, and the function
-bench's screens moved to the column bench with the march alone on the macro, which would need
-the locked function rows to be judged on both.
+A whole-macro time point costs about 85 to 125 ms of one core at tt: about 5.4 to 5.8 Newton
+iterations, each a load of the devices and a KLU solve of 25,400 equations (ngspice's own
+accounting on scratch decks of the function and access benches). Of the macro's devices, each
+slice holds 155 and rs_wdref 540. The function bench takes about 17,000 points a corner for its
+103 cycles, so it cannot come under 150 minutes for five corners by step control alone.
+
+What is left to try:
+
+- Fewer cycles on the whole macro, for example the screens on one half-array row set, or the
+  screens moved to the column bench with the march alone on the macro, which would need the
+  locked function rows to be judged on both.
+- The .ic holds of the screen and replica benches, which cost every iteration of their operating
+  points as they did in the power-down benches.
+- ngspice's `snsave` and `snload` for the wake-up bench's second release, which might spare its
+  operating point.
+- A replica column with fewer devices, which is a design change and is held to the screen's own
+  rows.
