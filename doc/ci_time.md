@@ -27,8 +27,8 @@ their extracted layout (doc/kit_cells.md), which costs every macro bench more.
 
 The run of 4ca7207 took 3626 s for the macro's spec group, 337 s for its faults and 3978 s for
 both configurations, about 365 CPU minutes in all (335 in the spec group, 28 in the faults
-folders, counted the same way). The faults took longer than before because the SAE fault's
-access runs now go to their end at every corner. The sign-off is still well over the 30-minute
+folders, counted the same way). The faults folders took 28 minutes against about 10 in the
+run of fc455b9, and the cause was not looked into. The sign-off is still well over the 30-minute
 aim and the 150-minute CPU aim, so on a machine with two cores it would pass the 120 minutes
 that a CI run may take. It stands in signoff/pending as ci_time. The run on two cores
 (`taskset -c 0,1 .ci/run`) was therefore not made.
