@@ -26,7 +26,9 @@ two corners and whose pulses ended 1.4 and 3.6 ns later, inside the 5 ns past th
 | fs_hot | 3.85 | 5.34 | 106.1 | 108.7 |
 
 The ff_hot and sf_cold pulse ends entered the table after the CI run of 4ca7207, so a whole CI
-run has not been made with them yet. They only lengthen the bounded span.
+run has not been made with them yet. They only lengthen the bounded span, and the function bench
+run alone at those two corners on them (`signoff sim`, commit 0b2cc71) gave every figure as in
+the CI run, in 2029 and 2055 CPU seconds.
 
 ## What moved
 
