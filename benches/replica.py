@@ -18,10 +18,14 @@ def main():
              f"ebl xref.rbl 0 lvl 0 1", f"vsplit blbx xref.rbl {SPLIT}", "rjoin blbx xref.rblb 1m",
              ".ic " + " ".join(f"v(xref.q{row})={where.vdd if row >= 5 else 0} v(xref.qb{row})={0 if row >= 5 else where.vdd}"
                                for row in range(8)),
-             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 50p {2e-9 + SPAN:.5g} 0 0.2n",
-             "wrdata replica.dat v(lvl) v(frozen)", "quit", ".endc"]
+             # The run stops at the first point after FROZEN rises, since nothing later is read.
+             ".control", "set wr_singlescale", "set wr_vecnames", f"stop when v(frozen) > {where.vdd / 2:.5g}",
+             f"tran 50p {2e-9 + SPAN:.5g} 0 0.2n", "wrdata replica.dat v(lvl) v(frozen)", "quit", ".endc"]
     rsbench.ngspice(where, "replica", "\n".join(lines))
-    waves = rsbench.read_single(where.folder / "replica.dat", ["lvl", "frozen"], 2e-9 + SPAN)
+    waves = rsbench.read_single(where.folder / "replica.dat", ["lvl", "frozen"])
+    time, frozen = waves["frozen"]
+    if time[-1] < (2e-9 + SPAN) * (1 - 1e-6) and not frozen[-1] > where.vdd / 2:
+        raise rsmeas.MeasureError(f"the run ended at {1e9 * time[-1]:.4g} ns, before the ramp's end, with FROZEN low")
     when = rsmeas.crossing(*waves["frozen"], where.vdd / 2, "rise", 2e-9, 2e-9 + SPAN)
     if when is None:
         raise rsmeas.MeasureError("the replica cell did not flip within the ramp")
