@@ -46,6 +46,11 @@ let bl_low = 0
 * Trials 0 and 1 check that each end of the range resolves its own way, then twelve
 * halvings leave 0.07 mV. A trial where SAO falls read BL as the low line. The search
 * state lives in the const plot, since every transient opens a plot of its own.
+* A trial stops once the latch (st, sc) and both outputs sit below 0.3 V and above 1.3 V,
+* a state it does not leave with SAE high. The outputs alone are not enough: near the offset
+* both fall while st and sc hang at mid-supply, and either can come back up.
+stop when v(xsa.st) > 1.3 when v(xsa.sc) < 0.3 when v(sao) > 1.3 when v(saob) < 0.3
+stop when v(xsa.sc) > 1.3 when v(xsa.st) < 0.3 when v(saob) > 1.3 when v(sao) < 0.3
 while trial lt 14
   if trial eq 0
     let const.split = lo
