@@ -108,11 +108,12 @@ def ngspice(where, name, body):
 
 # BUTTERFLY OF ONE OR MORE CELLS
 
-def butterfly_deck(where, cells, wl_on, vcell, bridge=None, nominal=False, tag="bf"):
-    """Two DC sweeps per cell: q forced with qb free, then qb forced with q free.
+def butterfly_deck(where, cells, wl_on, vcell, bridge=None, nominal=False, tag="bf", nominal_tag=None):
+    """Two DC sweeps of every cell at once: q forced with qb free, then qb forced with q free.
 
     A node is forced through 1 mohm and released through 1 Tohm, so the same drawn devices
-    serve both halves of the butterfly.
+    serve both halves of the butterfly. With nominal_tag the sweeps are repeated under that tag
+    after mismatch is switched off, so the same run gives the cells without mismatch too.
     """
     lines = [includes(where)]
     if nominal:
@@ -123,36 +124,52 @@ def butterfly_deck(where, cells, wl_on, vcell, bridge=None, nominal=False, tag="
                   f"rq{cell} xc{cell}.q nf 1e12", f"rqb{cell} xc{cell}.qb nf 1e12"]
     if bridge is not None:
         lines.append(f"rbridge xc0.q xc0.qb {bridge:.6g}")
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for cell in range(cells):
-        for forced, free, label in (("q", "qb", "f"), ("qb", "q", "b")):
-            other = "qb" if forced == "q" else "q"
-            control += [f"alter rq{cell} = {1e-3 if forced == 'q' else 1e12}", f"alter rqb{cell} = {1e-3 if forced == 'qb' else 1e12}",
-                        f"dc vforce 0 {vcell} {vcell / 360:.6g}",
-                        f"wrdata {tag}_{cell}{label}.dat v(xc{cell}.{other})"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"] + _butterfly_sweeps(cells, vcell, tag)
+    if nominal_tag is not None:
+        # The drawn sweeps are done before the reset, which draws the devices again.
+        control += ["alterparam mc_mm_switch=0", "reset"] + _butterfly_sweeps(cells, vcell, nominal_tag)
     control += ["quit", ".endc"]
     return "\n".join(lines + control)
 
 
+def _butterfly_sweeps(cells, vcell, tag):
+    control = []
+    for forced, label in (("q", "f"), ("qb", "b")):
+        other = "qb" if forced == "q" else "q"
+        for cell in range(cells):
+            control += [f"alter rq{cell} = {1e-3 if forced == 'q' else 1e12}", f"alter rqb{cell} = {1e-3 if forced == 'qb' else 1e12}"]
+        control += [f"dc vforce 0 {vcell} {vcell / 360:.6g}",
+                    f"wrdata {tag}_{label}.dat " + " ".join(f"v(xc{cell}.{other})" for cell in range(cells))]
+    return control
+
+
 def butterfly_snm(where, cells, wl_on, vcell, bridge=None, nominal=False, tag="bf"):
     ngspice(where, tag, butterfly_deck(where, cells, wl_on, vcell, bridge, nominal, tag))
-    margins = []
-    for cell in range(cells):
-        forward = _sweep(where.folder / f"{tag}_{cell}f.dat")
-        backward = _sweep(where.folder / f"{tag}_{cell}b.dat")
-        margins.append(rsmeas.butterfly_snm(forward, backward))
-    return margins
+    return _margins(where, cells, tag)
 
 
-def _sweep(path):
+def butterfly_snm_with_nominal(where, cells, vcell, tag="drawn", nominal_tag="nominal"):
+    """Read SNM of drawn cells, and of the same cells without mismatch, from one ngspice run."""
+    ngspice(where, tag, butterfly_deck(where, cells, True, vcell, tag=tag, nominal_tag=nominal_tag))
+    return _margins(where, cells, tag), _margins(where, cells, nominal_tag)
+
+
+def _margins(where, cells, tag):
+    forward = _sweep(where.folder / f"{tag}_f.dat", cells)
+    backward = _sweep(where.folder / f"{tag}_b.dat", cells)
+    return [rsmeas.butterfly_snm(forward[cell], backward[cell]) for cell in range(cells)]
+
+
+def _sweep(path, cells=1):
+    """The (input, output) curve of every cell from one sweep's wrdata file."""
     try:
         lines = path.read_text().split("\n")
         rows = [list(map(float, line.split())) for line in lines[1:] if line.strip()]
     except (OSError, ValueError) as error:
         raise rsmeas.MeasureError(f"cannot read {path}: {error}") from None
-    if len(rows) < 3 or any(len(row) != 2 for row in rows):
-        raise rsmeas.MeasureError(f"{path} is not a two-column sweep")
-    return [row[0] for row in rows], [row[1] for row in rows]
+    if len(rows) < 3 or any(len(row) != cells + 1 for row in rows):
+        raise rsmeas.MeasureError(f"{path} is not a sweep of {cells} cells")
+    return [([row[0] for row in rows], [row[cell + 1] for row in rows]) for cell in range(cells)]
 
 
 # WHOLE MACRO

@@ -268,3 +268,45 @@ def test_fallback_to_stepping_seen_in_the_log():
     assert rsbench.fell_back("Warning: source stepping failed\nNote: Transient op started\n")
     assert rsbench.fell_back("Note: Starting source stepping\n")
     assert not rsbench.fell_back("Note: Compatibility modes selected: hs a\nInitial Transient Solution\nundecided = 0\n")
+
+
+# BUTTERFLY
+
+def butterfly_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rs_bitcell bl blb wl vdd vss\n.ends\n")
+    where = rsbench.Corner("tt", VDD, 25, "", tmp_path, tmp_path / "header.spice", netlist)
+    return rsbench.netlist_view(where, netlist.read_text())
+
+
+def control_lines(deck):
+    return deck.split(".control\n")[1].split("\n")
+
+
+def test_butterfly_of_one_cell_keeps_its_two_sweeps(tmp_path):
+    lines = control_lines(rsbench.butterfly_deck(butterfly_corner(tmp_path), 1, True, VDD, nominal=True, tag="bridge_0"))
+    assert lines[2:10] == ["alter rq0 = 0.001", "alter rqb0 = 1000000000000.0", "dc vforce 0 1.8 0.005",
+                           "wrdata bridge_0_f.dat v(xc0.qb)", "alter rq0 = 1000000000000.0", "alter rqb0 = 0.001",
+                           "dc vforce 0 1.8 0.005", "wrdata bridge_0_b.dat v(xc0.q)"]
+    assert lines[10] == "quit"
+
+
+def test_butterfly_sweeps_every_cell_at_once_then_the_nominal_copy(tmp_path):
+    deck = rsbench.butterfly_deck(butterfly_corner(tmp_path), 4, True, VDD, tag="drawn", nominal_tag="nominal")
+    assert "mc_mm_switch=0" not in deck.split(".control")[0]
+    lines = control_lines(deck)
+    assert lines.count("dc vforce 0 1.8 0.005") == 4
+    assert "wrdata drawn_f.dat v(xc0.qb) v(xc1.qb) v(xc2.qb) v(xc3.qb)" in lines
+    reset = lines.index("reset")
+    assert lines[reset - 1] == "alterparam mc_mm_switch=0"
+    assert all(line.startswith("wrdata drawn") for line in lines[:reset] if line.startswith("wrdata"))
+    assert "wrdata nominal_b.dat v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q)" in lines[reset:]
+
+
+def test_sweep_reads_one_curve_per_cell(tmp_path):
+    path = tmp_path / "drawn_f.dat"
+    path.write_text("v-sweep v(xc0.qb) v(xc1.qb)\n0 1.8 1.7\n0.9 0.9 0.8\n1.8 0 0.1\n")
+    curves = rsbench._sweep(path, 2)
+    assert curves[1] == ([0.0, 0.9, 1.8], [1.7, 0.8, 0.1])
+    with pytest.raises(rsmeas.MeasureError):
+        rsbench._sweep(path, 3)
