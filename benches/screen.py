@@ -33,6 +33,12 @@ RAMP_STEP = 100e-12
 ROWS_SETTLE = 1e-9
 LEVEL_MARGIN = 25e-3
 MAX_STEP = 0.5e-9
+# Where the long test pulse ends (TMR falls) after the rising edge in this bench, from its own
+# runs (clock_high_min_ns), which end it 4 to 11 ns before the function bench does. The step
+# bound covers the pulse up to PULSE_AFTER past it, and every run checks that TMR fell and every
+# saved cell flipped inside the bound. Another corner takes the function bench's span.
+PULSE_END = {"tt": 48.3e-9, "ss_cold": 52.9e-9, "ff_hot": 49.2e-9, "sf_cold": 34.0e-9, "fs_hot": 98.1e-9}
+PULSE_AFTER = 2e-9
 
 
 # MEASUREMENTS
@@ -186,6 +192,13 @@ def column_deck(where, timeline, zeros, bridge, step, analysis):
     return "\n".join(lines)
 
 
+def pulse_end(corner_name):
+    """Time after the rising edge up to which a test pulse is step-bounded, or None for all of it."""
+    if corner_name in PULSE_END:
+        return PULSE_END[corner_name] + PULSE_AFTER
+    return rsbench.test_end(corner_name)
+
+
 def ramp_span(corner_name, high):
     """Span (start, stop) after the rising edge of a test cycle that takes RAMP_STEP, or None."""
     span = RAMP_SPAN.get(corner_name)
@@ -195,7 +208,7 @@ def ramp_span(corner_name, high):
 def test_windows(where, timeline, step):
     """Spans of the test pulses whose step is bounded, up to the corner's pulse end, and their
     ramps with their own bound. step is the bound of the rest; RETSNAP_STEP scales the ramp's."""
-    end = rsbench.test_end(where.name)
+    end = pulse_end(where.name)
     ramp_step = RAMP_STEP * rsbench.step_scale()
     windows = []
     for rise, high in timeline.tests:
@@ -245,27 +258,51 @@ def wave_names(where):
             "xref.rblb", "xref.q6"] + [node(where, cell, "q") for cell in cell_names()]
 
 
-def run_column(where, timeline, zeros, bridge, step, tag):
-    """One run of the column bench; returns the waveforms and each cell's q after every test."""
+def state_time(rise, high):
+    """Time at which the cells' states are read after a test cycle."""
+    return rise + high + PERIOD / 4
+
+
+def run_column(where, timeline, zeros, bridge, step, tag, stop=None):
+    """One run of the column bench up to stop (the timeline's end unless given); returns the
+    waveforms and each cell's q after every test."""
     names = wave_names(where)
     wanted = " ".join(f"v({name})" for name in names)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {wanted}",
-               f"tran 10p {timeline.stop:.6g} 0 {MAX_STEP * rsbench.step_scale():.4g}", f"wrdata {tag}.dat {wanted}",
+    stop = stop or timeline.stop
+    # The point's first Newton run from the .ic fails at every corner seen, and gmin stepping
+    # then starts afresh, so that run is skipped.
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save {wanted}", "option noopiter",
+               f"tran 10p {stop:.6g} 0 {MAX_STEP * rsbench.step_scale():.4g}", f"wrdata {tag}.dat {wanted}",
                "quit", ".endc"]
     rsbench.ngspice(where, tag, column_deck(where, timeline, zeros, bridge, step, "\n".join(control)))
-    waves = rsbench.read_single(where.folder / f"{tag}.dat", names, timeline.stop)
-    rsbench.check_steps(waves[names[0]][0], test_windows(where, timeline, step), step, span="a test pulse")
-    end = rsbench.test_end(where.name)
+    waves = rsbench.read_single(where.folder / f"{tag}.dat", names, stop)
+    windows = test_windows(where, timeline, step)
+    rsbench.check_steps(waves[names[0]][0], windows, step, span="a test pulse")
+    end = pulse_end(where.name)
     for rise, high in timeline.tests:
         if end is not None and high + 2e-9 > end:
             fall = rsmeas.crossing(*waves["tmr"], where.vdd / 2, "fall", rise, rise + high + 2e-9)
             if fall is None or fall > rise + end:
                 raise rsmeas.MeasureError(f"the test pulse did not end inside its step-bounded {1e9 * end:.3g} ns")
+    check_flips(where, timeline, waves, [window for window in windows if window[2] == step], stop)
     states = []
     for rise, high in timeline.tests:
-        when = rise + high + PERIOD / 4
+        when = state_time(rise, high)
         states.append({cell: rsmeas.level_at(*waves[node(where, cell, "q")], when) for cell in cell_names()})
     return waves, states
+
+
+def check_flips(where, timeline, waves, windows, stop):
+    """Fail a run in which a saved cell flipped in a test cycle outside the windows given."""
+    rises = [rise for rise, _ in timeline.tests] + [stop]
+    for start, following in zip(rises, rises[1:]):
+        for cell in cell_names():
+            for edge in ("rise", "fall"):
+                when = start
+                while (when := rsmeas.crossing(*waves[node(where, cell, "q")], where.vdd / 2, edge, when, following)) is not None:
+                    if not any(window[0] <= when <= window[1] for window in windows):
+                        raise rsmeas.MeasureError(f"{cell} flipped {1e9 * (when - start):.3g} ns into a test cycle, "
+                                                  "outside its step-bounded spans")
 
 
 def window_edges(where, split, supply, word, centre, bridge):
@@ -290,6 +327,12 @@ def window_edges(where, split, supply, word, centre, bridge):
 
 
 # MAIN
+
+def last_read(timeline):
+    """End of a run with one test cycle: just after its states are read, since nothing later is."""
+    rise, high = timeline.tests[-1]
+    return state_time(rise, high) + FLIP_SETTLE
+
 
 def mean(waves, first, second):
     return waves[first][0], (np.asarray(waves[first][1]) + np.asarray(waves[second][1])) / 2
@@ -352,7 +395,7 @@ def main():
 
     # 5/3 screen, then a test cycle too short to reach the freeze
     timeline = Timeline([TEST_HIGH] if args.screen else [TEST_HIGH, SHORT_HIGH])
-    waves, states = run_column(where, timeline, 5, bridge, bound, "screen53")
+    waves, states = run_column(where, timeline, 5, bridge, bound, "screen53", last_read(timeline) if args.screen else None)
     expected, made = len(cell_names()), len(states[0])
     flagged, others = flips(states[0], 5, vdd) if made == expected else (0, rsmeas.FAIL_COUNT)
     rsbench.figure("checks_expected", expected)
@@ -414,7 +457,7 @@ def main():
 
     # 3/5 screen
     timeline = Timeline([TEST_HIGH])
-    waves, states = run_column(where, timeline, 3, bridge, bound, "screen35")
+    waves, states = run_column(where, timeline, 3, bridge, bound, "screen35", last_read(timeline))
     margins = [height for height in (margin, check_ramp(where, timeline, waves, half_edge)) if height is not None]
     made = len(states[0])
     flagged, others = flips(states[0], 3, vdd) if made == expected else (rsmeas.FAIL_COUNT,) * 2

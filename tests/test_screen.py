@@ -110,6 +110,7 @@ def test_timeline_short_test_ends_before_the_next_edge():
 class Where:
     name = "tt"
     vdd = VDD
+    flat = False
 
 
 def ramp_waves(opened=5e-9, top=0.9, rate=3e6, start=10e-9, stop=60e-9):
@@ -132,12 +133,41 @@ def test_ramp_span_takes_its_own_bound_in_the_long_pulse_only(monkeypatch):
     timeline = screen.Timeline([120e-9, 4e-9])
     (long_rise, _), (short_rise, _) = timeline.tests
     windows = screen.test_windows(Where, timeline, 20e-12)
-    end = long_rise + rsbench.test_end("tt")
+    end = long_rise + screen.pulse_end("tt")
     assert windows[0] == pytest.approx((long_rise, long_rise + 7e-9, 20e-12))
     assert windows[1] == pytest.approx((long_rise + 7e-9, long_rise + 26e-9, screen.RAMP_STEP))
     assert windows[2] == pytest.approx((long_rise + 26e-9, end, 20e-12))
     assert windows[3] == pytest.approx((short_rise, short_rise + 6e-9, 20e-12))
     assert screen.ramp_span("sf_cold", 120e-9) is None
+
+
+def test_pulse_bound_ends_after_the_screen_pulse_end():
+    assert screen.pulse_end("tt") == pytest.approx(screen.PULSE_END["tt"] + screen.PULSE_AFTER)
+    assert screen.pulse_end("tt") < rsbench.test_end("tt")
+    assert screen.pulse_end("crossing") == rsbench.test_end("crossing")
+
+
+def test_single_test_run_ends_just_after_its_states_are_read():
+    timeline = screen.Timeline([120e-9])
+    rise, high = timeline.tests[0]
+    assert screen.last_read(timeline) == pytest.approx(screen.state_time(rise, high) + screen.FLIP_SETTLE)
+    assert screen.last_read(timeline) < timeline.stop
+
+
+def flip_waves(when, stop=200e-9):
+    """Every saved cell holds its q, except xcol.xc6, which falls at when."""
+    time = np.linspace(0, stop, 20001)
+    waves = {screen.node(Where, cell, "q"): (time, np.full(time.size, VDD)) for cell in screen.cell_names()}
+    waves["xcol.xc6.q"] = (time, np.where(time < when, VDD, 0.0))
+    return waves
+
+
+def test_check_flips_inside_and_outside_the_bound():
+    timeline = one_test()
+    windows = [(0.0, 50e-9, 40e-12)]
+    screen.check_flips(Where, timeline, flip_waves(40e-9), windows, 200e-9)
+    with pytest.raises(rsmeas.MeasureError):
+        screen.check_flips(Where, timeline, flip_waves(60e-9), windows, 200e-9)
 
 
 def test_ramp_bound_follows_the_step_scale(monkeypatch):
