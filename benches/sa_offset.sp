@@ -48,9 +48,11 @@ let bl_low = 0
 * state lives in the const plot, since every transient opens a plot of its own.
 * A trial stops once the latch (st, sc) and both outputs sit below 0.3 V and above 1.3 V,
 * a state it does not leave with SAE high. The outputs alone are not enough: near the offset
-* both fall while st and sc hang at mid-supply, and either can come back up.
-stop when v(xsa.st) > 1.3 when v(xsa.sc) < 0.3 when v(sao) > 1.3 when v(saob) < 0.3
-stop when v(xsa.sc) > 1.3 when v(xsa.st) < 0.3 when v(saob) > 1.3 when v(sao) < 0.3
+* both fall while st and sc hang at mid-supply, and either can come back up. The stop is not
+* taken in the last 10 ps, since a stop met at the final point stays pending and cuts the
+* next trial short after its first point.
+stop when time < 1.79e-9 when v(xsa.st) > 1.3 when v(xsa.sc) < 0.3 when v(sao) > 1.3 when v(saob) < 0.3
+stop when time < 1.79e-9 when v(xsa.sc) > 1.3 when v(xsa.st) < 0.3 when v(saob) > 1.3 when v(sao) < 0.3
 while trial lt 14
   if trial eq 0
     let const.split = lo
