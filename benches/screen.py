@@ -32,7 +32,7 @@ RAMP_SPAN = {"tt": (7.0e-9, 26.0e-9), "ss_cold": (7.5e-9, 29.5e-9), "ff_hot": (5
 RAMP_STEP = 100e-12
 ROWS_SETTLE = 1e-9
 LEVEL_MARGIN = 25e-3
-MAX_STEP = 0.5e-9
+MAX_STEP = 2e-9                             # outside the bounded spans
 # Where the long test pulse ends (TMR falls) after the rising edge in this bench, from its own
 # runs (clock_high_min_ns), which end it 4 to 11 ns before the function bench does. The step
 # bound covers the pulse up to PULSE_AFTER past it, and every run checks that TMR fell and every
