@@ -34,7 +34,7 @@ ROWS_SETTLE = 1e-9
 LEVEL_MARGIN = 25e-3
 MAX_STEP = 2e-9                             # outside the bounded spans
 # Where the long test pulse ends (TMR falls) after the rising edge in this bench, from its own
-# runs (clock_high_min_ns), which end it 4 to 11 ns before the function bench does. The step
+# runs (clock_high_min_ns), which end it 1.5 to 11 ns before the function bench does. The step
 # bound covers the pulse up to PULSE_AFTER past it, and every run checks that TMR fell and every
 # saved cell flipped inside the bound. Another corner takes the function bench's span.
 PULSE_END = {"tt": 48.3e-9, "ss_cold": 52.9e-9, "ff_hot": 49.2e-9, "sf_cold": 34.0e-9, "fs_hot": 98.1e-9}
