@@ -105,3 +105,103 @@ What is left to try:
   operating point.
 - A replica column with fewer devices, which is a design change and is held to the screen's own
   rows.
+
+## Screen, detect75 and the sampled benches
+
+The screen, detect75, replica, snm and sa_offset benches were made cheaper without a change to
+what they simulate or judge, with the same circuits, corners, samples, seeds and checks. Every
+bench was run at each corner where CI runs it, on commit 5875dfa (before) and on the commits
+below (after), and every printed figure was compared, sample by sample for the sampled benches.
+The before figures agree with the results table of the README.
+
+Changes kept:
+
+- Screen and detect75 benches (commits 8b7ec9e, 18b0b69). The 40 ps bound of a long test pulse
+  ends 2 ns after this bench's own pulse end (48.3, 52.9, 49.2, 34.0 and 98.1 ns after the edge
+  at tt, ss_cold, ff_hot, sf_cold and fs_hot) instead of 5 ns after the function bench's, which
+  is 1.5 to 11 ns later. Every run still checks that TMR fell inside the bound, and now also
+  that no saved cell crossed half supply in a test cycle outside its 40 ps spans. The 3/5 run
+  and the detect75 run end 1 ns after the cells' states are read, 24 ns before the end of their
+  stimulus. The operating point's first Newton run is skipped (`option noopiter`), since it
+  failed at every corner and gmin stepping followed. The largest free step outside the bounded
+  spans is 2 ns in place of 0.5 ns.
+- Replica bench (commit 4b956c4). The transient stops at the first point after FROZEN rises,
+  about halfway down the ramp, since nothing later is read. A run that ends before the ramp's
+  end with FROZEN low fails.
+- snm bench (commit 287a425). One ngspice run per sample: the four drawn cells are swept
+  together (two DC sweeps in place of eight), then `alterparam mc_mm_switch=0` and `reset` clear
+  the mismatch, and the four cells are swept again for the nominal figure. The nominal curves
+  are identical to those of the separate nominal deck. The one-cell butterflies of the
+  function, screen and hold benches run the same commands as before, and the screen's bridge
+  search at tt gave the same sweeps to the last digit.
+- sa_offset bench (commits d5037ef, fa7442d). A trial stops once st, sc, SAO and SAOB sit below
+  0.3 V and above 1.3 V on opposite sides, instead of running to 1.8 ns.
+
+CPU seconds (user and system) of `/usr/bin/time signoff sim --out build/runs/RUN
+signoff/retsnap.toml BENCH --corner C [--samples N]`, one bench and corner a run and up to three
+runs at once, on a machine shared with two other workers. The screen and detect75 runs after
+are those of commit 18b0b69, made while the machine carried more jobs (system time up to 16 s
+against at most 10 s before). CPU time moves with that load, so the ngspice accounting further
+below is the firmer measure.
+
+| Bench | Corner | Before (s) | After (s) | Figures, before and after |
+|---|---|---|---|---|
+| screen | tt | 182 | 153 | position 43.803%, replica gap 1.6835 mV, overshoot 2.4606 mV, TOK 1 and 0, 5/3 flips 1 and 0, 3/5 flips 0 and 0 |
+| screen | ss_cold | 186 | 167 | position 61.14%, gap 1.3687 mV, overshoot 0.011802 mV (0.011799 after), TOK 1 and 0, 5/3 1 and 0, 3/5 0 and 0 |
+| screen | ff_hot | 176 | 153 | position 80.005%, gap 2.6984 mV, overshoot 0.0025754 mV (0.0025761 after), TOK 1 and 0, 5/3 1 and 0, 3/5 0 and 0 |
+| screen | sf_cold | 175 | 140 | position 52.765%, gap 0.99517 mV, overshoot 0.025043 mV, TOK 1 and 0, 5/3 1 and 0, 3/5 0 and 0 |
+| screen | fs_hot | 216 | 195 | position 50.135%, gap 3.9413 mV, overshoot 2.0728 mV, TOK 1 and 0, 5/3 1 and 0, 3/5 0 and 0, ramp margin 45.647 mV (45.648 after) |
+| detect75 | tt / ss_cold / ff_hot / sf_cold / fs_hot | 93 / 91 / 86 / 86 / 105 | 71 / 69 / 65 / 83 / 96 | bridged cell flips 1 / 0 / 0 / 0 / 0, nominal flips 0 at every corner |
+| snm, 64 samples | tt / ss_cold / ff_hot / sf_cold / fs_hot | 108 / 111 / 103 / 110 / 105 | 56 / 57 / 52 / 51 / 46 | worst 345.111 / 344.94 / 310.042 / 281.926 / 352.376 mV |
+| sa_offset, 64 samples | tt / ss_cold / ff_hot / sf_cold / fs_hot | 77 / 67 / 65 / 68 / 71 | 44 / 57 / 42 / 57 / 48 | sigma 12.28419 / 11.86271 / 12.28657 / 11.6241 / 12.52591 mV |
+| replica, 20 samples | tt | 465 | 262 | sigma 7.265097 mV |
+
+Every other figure that the screen and detect75 benches print is the same to the printed digit
+at every corner, except level_ramp_mv_per_ns at fs_hot (1.1501 before, 1.1502 after). The sa_offset
+offsets and replica flip levels are the same in every sample. Of the 320 snm samples, read_snm_mv
+moved in the last printed digit (0.001 mV) in 3, and read_snm_fraction in the sixth digit in 12,
+because the drawn cells now share each sweep's Newton iterations (sweep points within 0.15 uV).
+The nominal figure is the same in every sample. A deck at tt run by hand next to its before
+version, with ngspice's own accounting, shows where the screen bench's saving comes from:
+
+| Deck at tt | Points before | Points after | Iterations before | Iterations after | CPU s before | CPU s after |
+|---|---|---|---|---|---|---|
+| screen53 | 2413 | 1988 | 9032 | 7639 | 85.0 | 75.5 |
+| screen35 (detect75 alike) | 2066 | 1604 | 7315 | 5680 | 73.2 | 60.0 |
+
+Summed over the corners these benches took about 46 CPU minutes before and 33 after, and the
+bitcell fault's snm rerun of 320 samples falls from about 9 to 4.5 minutes with the snm bench.
+The sign-off stays far above 150 minutes, since the function bench and the other whole-macro
+benches were not touched.
+
+The .ic holds of the screen and replica benches are not where their time goes. The screen
+deck's operating point took 226 of 9032 Newton iterations at tt (4.6 s of 81 s) and fell into
+dynamic gmin stepping at every corner, and the replica deck's took 28 of 10,121. Skipping the
+point's first Newton run saves about 1.4 s a deck with the same waveforms to the last digit
+(127 iterations against 228), and seeding was not tried.
+
+Tried and not kept:
+
+- sa_offset trials stopped on SAO and SAOB alone (one under 0.3 V, the other over 1.3 V): 18 of
+  64 samples at tt moved by one or two halvings (0.07 or 0.15 mV), sigma 12.27076 against
+  12.28419 mV. Near the offset both outputs fall while st and sc hang at about 0.74 V, and the
+  latch can still resolve the other way (sample 2, trial 13: SAO at 0.24 V at 0.91 ns, high at
+  1.8 ns).
+- The same stop without its guard on the last 10 ps: a stop met at a trial's final point stays
+  pending, and the next trial then ends after its first point. At ss_cold sample 51 this gave
+  an ngspice error (indexing a scalar) and 11.68 against 13.51 mV, and sf_cold samples 28 and 59
+  failed the same way.
+- The drawn cells swept one at a time in the merged snm run: the same sweeps to the last digit
+  for sample 1 at tt, but 1.27 s of ngspice against 1.16 s for the two runs by hand, within the
+  spread, where the joint sweeps take 0.44 s.
+- A largest free step of 1 ns in the screen bench: 3% fewer iterations in screen35 at tt (6040
+  against 6239), within the machine's spread, so 2 ns was taken (5680).
+- A largest step of 0.5 ns or 1 ns in the replica bench in place of 0.2 ns: 2314 and 1278
+  iterations against 5023 for sample 1, but its flip level moved from 771.513 to 771.807 and
+  772.594 mV.
+
+Left for later: the 40 ps bound of a test pulse could start later than the rising edge, but
+WD rises about 2 ns after it and kicks the bitlines to 2.27 V at tt, so at most the first
+1.5 ns (about 2% of the points) is free of events. The ramp's 100 ps span could also run
+closer to the half-SNM edge, where the level falls about 5 mV/ns, and each ns gained would
+save about 17 points (1% of a deck).
