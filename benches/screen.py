@@ -33,6 +33,7 @@ RAMP_STEP = 100e-12
 ROWS_SETTLE = 1e-9
 LEVEL_MARGIN = 25e-3
 MAX_STEP = 2e-9                             # outside the bounded spans
+PULSE_STEP = 40e-12                         # test pulses, finer than the macro's
 # Where the long test pulse ends (TMR falls) after the rising edge in this bench, from its own
 # runs (clock_high_min_ns), which end it 1.5 to 11 ns before the function bench does. The step
 # bound covers the pulse up to PULSE_AFTER past it, and every run checks that TMR fell and every
@@ -382,7 +383,7 @@ def freeze(where, waves, timeline):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--screen", type=float, help="5/3 screen only, with the bridge at this fraction of nominal read SNM")
-    parser.add_argument("--step", type=float, default=rsbench.TEST_STEP, help="largest step in the test pulses")
+    parser.add_argument("--step", type=float, default=PULSE_STEP, help="largest step in the test pulses")
     args = parser.parse_args()
     where = rsbench.corner()
     vdd = where.vdd

@@ -10,7 +10,7 @@ the same read was correct.
 
 The macro benches now bound the step over each read's decision window (0.3 ns before to
 0.5 ns after SAE rises, at the corner's SAE delay) to 20 ps, and over each test pulse up to 5 ns
-after the corner's pulse end to 40 ps. The screen bench bounds its test pulses at 20 ps. A
+after the corner's pulse end to 40 ps, since raised to 80 ps (doc/ci_time.md). The screen bench bounds its test pulses at 20 ps, since raised to 40 ps. A
 flipping cell regenerates several times slower than the sense latch, and a 20 ps bound over both
 pulses of the function bench would add about 12 CPU minutes a corner at tt, by the cost of a
 bounded point measured on the access bench (about 0.15 s).
