@@ -16,7 +16,7 @@ WIDTH = 16
 ROWS = 16
 DECISION_STEP = 20e-12
 # A cell flipping in a test pulse regenerates several times slower than the sense latch. At
-# 40 ps the function bench gave the same counts and the same flip and pulse end within 0.06 ns.
+# 40 ps the function bench gave the same counts and the same flip and pulse end within 0.1 ns.
 TEST_STEP = 80e-12
 # Where SAE rises after the clock's rising edge, from the access bench on the extracted slice
 # with the kit cells extracted too. The read's step bound covers 0.3 ns before to 0.5 ns after
