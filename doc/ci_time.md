@@ -88,23 +88,81 @@ Tried and not kept:
 
 ## Where the time goes
 
-A whole-macro time point costs about 85 to 125 ms of one core at tt: about 5.4 to 5.8 Newton
-iterations, each a load of the devices and a KLU solve of 25,400 equations (ngspice's own
-accounting on scratch decks of the function and access benches). Of the macro's devices, each
-slice holds 155 and rs_wdref 540. The function bench takes about 17,000 points a corner for its
-103 cycles, so it cannot come under 150 minutes for five corners by step control alone.
+A whole-macro Newton iteration costs about 18.6 ms of one core at tt, 78% of it the load of the
+devices: the macro holds 4537 MOS devices and the bench's pin and load buffers 288 more, and
+the kit's BSIM4 cards set rbodymod = 1, so every device carries three internal body nodes
+(25,400 equations). A time point takes about 4.9 iterations. These figures are ngspice's own
+accounting (`rusage all`) on a copy of the access bench's deck at tt, run with signoff's
+.spiceinit: 1234 points, 124 of them rejected, 6001 iterations and 111 s of transient, 87 s of
+it in device load. Without that .spiceinit ngspice expands the netlist in 540 s in place of
+18 s, and loads devices on several threads, so hand-run decks must use it.
+
+The function bench's points at tt, after the 80 ps pulse bound below, fall as follows. A cycle
+costs its clock edges and its input change, after each of which ngspice restarts its step at
+a tenth of the gap to the next breakpoint, and the 0.5 ns largest step in between, about 65
+points when idle.
+
+| Cycles at tt | Count | Points each | Points |
+|---|---|---|---|
+| read (44 points in the latch's 20 ps window) | 48 | 160 | 7672 |
+| write | 48 | 88 | 4237 |
+| test | 2 | 1012 | 2024 |
+| idle (wake) | 5 | 65 | 326 |
+
+SAE rose 4.17 to 4.50 ns after the edge over the 48 reads at tt, so the read window (4.06 to
+4.86 ns) could lose at most about 8 points a read. With the window and the pulse bound taken
+away altogether (2112 and about 1800 points) the function bench would still need about 11,300
+points at tt, about 1500 CPU seconds at 0.134 s a point, or about 125 CPU minutes over five
+corners, against a budget of 150 for the whole sign-off. The 150-minute budget therefore needs a function bench with fewer whole-macro cycles,
+which would judge less than the locked rows ask (the march of the checkerboard and its inverse
+over all 16 rows, and both screens with readback), or a cheaper macro time point, which the
+kit's models do not give. It stands in signoff/pending as ci_time with its best figure.
 
 What is left to try:
 
-- Fewer cycles on the whole macro, for example the screens on one half-array row set, or the
-  screens moved to the column bench with the march alone on the macro, which would need the
-  locked function rows to be judged on both.
-- The .ic holds of the screen and replica benches, which cost every iteration of their operating
-  points as they did in the power-down benches.
 - ngspice's `snsave` and `snload` for the wake-up bench's second release, which might spare its
   operating point.
 - A replica column with fewer devices, which is a design change and is held to the screen's own
   rows.
+
+## Function and access benches
+
+Kept (commit b3ebd6f): the test pulses of the whole macro are bounded at 80 ps in place of
+40 ps. The reads keep their 20 ps bound, since the sense latch decides in about 0.1 ns, and
+the screen and detect75 benches keep their own 40 ps. The function bench was run at every
+corner with the 80 ps bound (`signoff sim --out build/f1_C signoff/retsnap.toml function
+--corner C` on a branch with the change alone, up to twelve ngspice runs sharing the machine),
+and every count and pass or fail came out as in the CI run of commit 4ca7207, which used
+40 ps and so serves as the halved-bound run of this bound.
+
+| Corner | Points, 40 ps | Points, 80 ps | CPU s, 40 ps | CPU s, 80 ps | Pulse end (ns), 40 / 80 ps | Flip (ns), 40 / 80 ps | VVDD sag (mV), 40 / 80 ps |
+|---|---|---|---|---|---|---|---|
+| tt | 16798 | 15213 | 2076 | 2043 | 52.40 / 52.345 | 44.0 / 43.945 | 26.3 / 26.266 |
+| ss_cold | 15972 | 14241 | 2046 | 2086 | 57.56 / 57.606 | 51.3 / 51.368 | 16.8 / 16.762 |
+| ff_hot | | 15788 | | 2087 | 54.53 / 54.543 | 51.1 / 51.043 | 40.9 / 40.852 |
+| sf_cold | | 13771 | | 2124 | 35.46 / 35.477 | 30.0 / 30.023 | 14.4 / 14.43 |
+| fs_hot | | 15790 | | 2025 | 108.71 / 108.72 | 92.3 / 92.291 | 26.8 / 26.752 |
+
+The 40 ps points and seconds at tt and ss_cold are the single runs recorded above; the CI run
+kept no point counts. The points fell by 9 to 11%, but the seconds did not, because the runs
+with 80 ps shared the machine with up to eleven other ngspice runs and some swap, so the points
+are the measure here.
+
+Tried and not kept:
+
+- A largest free step of 1 ns (a twentieth of the period) in place of 0.5 ns, with the 80 ps
+  pulse bound. The function bench took 14286 points at tt and 13742 at ss_cold with every
+  figure as before, but the access bench at ss_cold stopped with SAE 6.77 ns after its edge
+  against 7.08 ns, outside its window. The delay chain's timing at the slow corner follows the
+  largest step, as with the 2 ns step above.
+- On copies of the access deck at tt with `rusage`: `vntol=1e-5` (5914 iterations against 6001,
+  edges within 4 ps) and `vntol=1e-5` with `abstol=1e-10` (5858). The pin sources as B sources
+  with a PWL of time, which set no breakpoints, gave 605 points and 3727 iterations, but SAE
+  and the word lines moved by up to 1.1 ns, because a step that straddles an input edge moves
+  the edge. With the clock kept a voltage source they gave 1003 points for the same CPU, and
+  edges still moved by up to 0.3 ns. Inputs changed at the clock's fall in place of a quarter
+  period before its rise gave 1151 points and 5640 iterations, but the falls of WL, SAE and SAO
+  moved by about 0.2 ns, so the stimulus would change what the bench measures.
 
 ## Screen, detect75 and the sampled benches
 
