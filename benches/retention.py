@@ -1,5 +1,6 @@
 """Retention current of header and array at the default code, and the settled level at every code."""
 
+import functools
 import math
 import re
 
@@ -9,10 +10,23 @@ import rsmeas
 DEFAULT = 0b100
 
 
+def code_control(where, hold_low):
+    """Control lines that print VVDD and the undecided count at the operating point.
+
+    ngspice applies .ic only in a transient's operating point, so the held repeat takes a short
+    transient. The first try takes a plain operating point, which spares that transient's 4 s.
+    """
+    control = [".control", f"save v(vvdd) {rsbench.cell_vectors(where)}"]
+    if hold_low:
+        control += ["tran 1n 2n", "let level = v(vvdd)[0]", "echo level = $&level"] + rsbench.undecided_lines(where)
+    else:
+        control += ["op", "let level = v(vvdd)", "echo level = $&level"] + rsbench.undecided_lines(where, transient=False)
+    return control + ["quit", ".endc"]
+
+
 def code_level(where, code):
     """VVDD at the DC operating point of header and array at one code."""
-    control = [".control", f"save v(vvdd) {rsbench.cell_vectors(where)}", "tran 1n 2n", "let level = v(vvdd)[0]", "echo level = $&level"]
-    control += rsbench.undecided_lines(where) + ["quit", ".endc"]
+    control = functools.partial(code_control, where)
     return read_level(rsbench.power_down_run(where, code, f"code{code}", control), code)
 
 

@@ -580,6 +580,7 @@ def fell_back(text):
 
 def power_down_run(where, trim, tag, control, mismatch=False, words=pattern_word, holds=(False, True)):
     """One deck of header and array at a power-down point; control must print the undecided count.
+    It is a list of control lines, or a function of hold_low that returns one.
 
     The point is first seeded on the high nodes alone. Where Newton fails from there, ngspice
     steps gmin and can leave every cell metastable (code 011 at ss_cold), so the run is
@@ -592,7 +593,8 @@ def power_down_run(where, trim, tag, control, mismatch=False, words=pattern_word
             # after which ngspice falls into dynamic gmin stepping, unfinished after 7 minutes
             # at ff_hot.
             lines.append(".option itl1=1000")
-        text = ngspice(where, f"{tag}_held" if hold_low else tag, array_deck(where, trim, analysis="\n".join(lines + control), mismatch=mismatch))
+        analysis = lines + (control(hold_low) if callable(control) else control)
+        text = ngspice(where, f"{tag}_held" if hold_low else tag, array_deck(where, trim, analysis="\n".join(analysis), mismatch=mismatch))
         if not fell_back(text) and read_undecided(text) == 0:
             break
     return text
@@ -623,13 +625,16 @@ def _node(where, bit, row, node):
     return where.cell(bit, row, node) if where is not None else f"xs{bit}.xc{row}.{node}"
 
 
-def undecided_lines(where=None):
-    """Control lines that count the cells whose nodes end less than 0.1 V apart."""
-    lines = ["let last = length(time) - 1", "let undecided = 0"]
+def undecided_lines(where=None, transient=True):
+    """Control lines that count the cells whose nodes end less than 0.1 V apart. After an
+    operating point (transient False) each vector holds one value and takes no index."""
+    lines = ["let last = length(time) - 1"] if transient else []
+    lines.append("let undecided = 0")
+    index = "[last]" if transient else ""
     for bit in range(WIDTH):
         for row in range(ROWS):
             q, qb = _node(where, bit, row, "q"), _node(where, bit, row, "qb")
-            lines.append(f"let undecided = undecided + (abs(v({q})[last] - v({qb})[last]) lt 0.1)")
+            lines.append(f"let undecided = undecided + (abs(v({q}){index} - v({qb}){index}) lt 0.1)")
     return lines + ["print undecided"]
 
 

@@ -22,3 +22,11 @@ def test_level_missing_twice_or_garbled_fails():
                  "level = 0.9\n"]:
         with pytest.raises(rsmeas.MeasureError):
             retention.read_level(text, 4)
+
+
+def test_first_try_takes_an_operating_point_and_the_held_repeat_a_transient():
+    plain, held = retention.code_control(None, False), retention.code_control(None, True)
+    assert "op" in plain and not any(line.startswith("tran") for line in plain)
+    assert not any("[last]" in line or "time" in line for line in plain)
+    assert "tran 1n 2n" in held and "let last = length(time) - 1" in held
+    assert plain[-3] == held[-3] == "print undecided"

@@ -93,3 +93,9 @@ def test_word_lines_cover_every_cell():
     lines = rsbench.word_lines()
     assert len([line for line in lines if " gt " in line]) == rsbench.WIDTH * rsbench.ROWS
     assert lines[-1].split()[1:] == [f"word{row}" for row in range(rsbench.ROWS)]
+
+
+def test_undecided_lines_after_an_operating_point_take_no_index():
+    lines = rsbench.undecided_lines(transient=False)
+    assert len([line for line in lines if "abs(" in line]) == rsbench.WIDTH * rsbench.ROWS
+    assert not any("last" in line for line in lines)
