@@ -105,3 +105,36 @@ What is left to try:
   operating point.
 - A replica column with fewer devices, which is a design change and is held to the screen's own
   rows.
+
+## Operating points of the power-down benches
+
+Most of the CPU time of a power-down operating point goes into its nodesets and .ic holds, not into the devices. ngspice clears a forced node's matrix row by looking up every node of the circuit, so each forced node costs a pass over the whole matrix in every iteration where the force applies. On the code-000 deck of the retention bench at tt, the point took 44 Newton iterations and 65 s of matrix load with the 256 cell nodesets, and the same 44 iterations and 7.7 s without them (scratch decks on the loaded machine below, ngspice's own `rusage`). The level was the same and every cell ended decided, but nothing then sets the stored pattern, so the nodesets stay. A transient's own iteration on the same deck costs about 37 ms.
+
+The retention bench now takes a plain operating point (`op`) for the first try at each code in place of a 2 ns transient and its operating point. The held repeat still runs the transient, since ngspice applies .ic only in a transient's operating point. On the code-001 deck at tt, run side by side, the plain point took 76.3 s of CPU against 80.4 s with the same 44 iterations and the same level (0.847874 V), so the change saves about 4 s a code and 28 s a corner.
+
+CPU seconds (user and system) of `signoff sim --out build/runs/<folder> signoff/retsnap.toml retention --corner <corner>` under `/usr/bin/time`, before on commit 5875dfa and after on commit 9d9b18a. The machine carried up to five whole-macro runs of other jobs for most of the runs, and the same bench at tt took 446 s of CPU on the loaded machine and 163 s on a quiet one. Runs made at different times therefore do not compare, and the pairs marked side by side were started together from the two commits.
+
+| Bench | Corner | Before (s) | After (s) | Figures before | Figures after |
+|---|---|---|---|---|---|
+| retention | tt, side by side on a quiet machine | 163 | 143 | code 000 to 111 at 0.82169, 0.84787, 0.87049, 0.89669, 0.92234, 0.94854, 0.9707, 0.99691 V, step 22.158 mV, range 175.22 mV, 29.193 nA, slope 0.071716 mV/ms | the same to every printed digit |
+| retention | tt, loaded | 446 | 367 | as above | the same to every printed digit |
+| retention | ss_cold, side by side on a quiet machine | 290 | 273 | code 000 to 111 at 0.92552, 0.94991, 0.97082, 0.99513, 1.0186, 1.0425, 1.0622, 1.0839 V, step 19.67 mV, range 158.34 mV, 22.176 nA, slope 0.11425 mV/ms, code 011 repeated with the hold | the same to every printed digit, the same repeat |
+| retention | ss_cold, loaded | 700 (table above) | 1154 | code 000 0.92552 V, step 19.67 mV, range 158.34 mV, 22.176 nA | as above |
+| retention | ff_hot, side by side on a quiet machine | 187 | 176 | code 000 to 111 at 0.54333, 0.57282, 0.59872, 0.6282, 0.6575, 0.68698, 0.71223, 0.7417 V, step 25.257 mV, range 198.37 mV, 194.02 nA, slope 0.00047 mV/ms, codes 000 and 001 repeated with the hold | the same to every printed digit, the same repeats |
+| retention | ff_hot, loaded | 719 | 584 | as above | the same to every printed digit, the same repeats |
+| retention | sf_cold, side by side | 313 | 276 | code 000 to 111 at 0.82613, 0.84991, 0.87007, 0.89387, 0.91675, 0.94056, 0.96034, 0.98414 V, step 19.778 mV, range 158.02 mV, 21.136 nA, slope 0.36586 mV/ms | the same to every printed digit |
+| retention | fs_hot, side by side | 587 | 553 | code 000 to 111 at 0.57134, 0.60155, 0.62852, 0.65872, 0.68947, 0.71965, 0.74594, 0.77611 V, step 26.289 mV, range 204.78 mV, 443.86 nA, slope 0.00107 mV/ms, codes 000 and 011 repeated with the hold | the same to every printed digit, the same repeats |
+
+The wake-up, start-up and hold benches are unchanged. On commit 5875dfa, on the same loaded machine, the wake-up bench took 573 s at tt (t_wake 69.87 and 62.87 ns, drift 0.0016 mV) and 585 s at ss_cold (72.835 and 65.919 ns, drift 0.0035 mV), and the start-up bench 333 s at tt (split 0.0087 mV) and 255 s at ss_cold (split 0.0102 mV).
+
+Tried and not kept (scratch decks unless a bench is named, CPU seconds from ngspice's `rusage` or `/usr/bin/time`):
+
+- Wake-up bench with the slave latch of each of the 22 dfxtp flops seeded to hold Q low (the level on every D at the start) and Newton run first in place of `noopiter`. At tt the point converged by Newton in 85 iterations and 79 s of analysis, against 101 s and 267 iterations of gmin stepping, with VVDD at 0.922352 V. At ss_cold the bench's first point converged by Newton, yet its first release took 457 s of wall time against 273 s, and the second release's point failed Newton and fell into gmin stepping (the run was stopped). A scratch deck of the same point at ss_cold failed Newton outright. Every iteration carries the 288 .ic holds of cells and output latches, so a long Newton run costs as much as gmin stepping.
+- The same seeds without the low-node holds at tt: 84 iterations and 133 s of analysis, VVDD 0.922346 V against 0.922352 V.
+- The wake-up bench's releases started by UIC from the node voltages of one operating point, so that the second release would need no point of its own. The point alone took 119 s at tt. Of the 16,125 node voltages that `save all` keeps, 14,439 are body nodes inside the kit's devices and take no .ic. KLU also refused an .ic on a node that only an ideal source drives, and the run stopped out of memory. With those left out, the releases started disturbed (Q at 1.909 V, RDY at 0.41 V and VVDD 0.38 mV high at the first point), which would move the drift figure.
+- KLU for a code point of the retention bench (code 000, tt): Newton failed, gmin stepping left all 256 cells metastable at 0.6648 V.
+- Nodesets on both nodes of each cell (code 000, tt): 58 s of matrix load against 65 s, level 0.821692 V. A nodeset on the low node alone took 59 s.
+- The seven other codes as one DC sweep through PWL-driven trim bits in Gray order, ten steps a code: more than 384 s of CPU at tt without finishing, stopped.
+- The seven other codes as `alter` steps and `op` in one process, with only the header nodes that do not depend on the code set and VVDD, bitlines and cells seeded at the code-100 level. At tt no point fell back and every cell was decided, with levels within 0.034 mV of the bench's (code 001 at 0.84784 V against 0.84787 V), in 449 s against about 530 s for seven processes of 76 s. It would need a fallback per code, since one note in the log cannot be told to a point, and it was not run at the other corners.
+- The start-up bench's entry point with the low-node holds alone, without the high-node nodesets: 54 s against 73 s at tt, with the same words, device draws, undecided count and VVDD at the point. The pattern would then be set by .ic alone, and the end of the check was not compared, so it was not kept.
+- Header-only points of all codes in one process: not made, since each such process took about 1 s.
