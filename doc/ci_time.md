@@ -122,8 +122,8 @@ CPU seconds (user and system) of `signoff sim --out build/runs/<folder> signoff/
 | retention | ss_cold, loaded | 700 (table above) | 1154 | code 000 0.92552 V, step 19.67 mV, range 158.34 mV, 22.176 nA | as above |
 | retention | ff_hot, side by side on a quiet machine | 187 | 176 | code 000 to 111 at 0.54333, 0.57282, 0.59872, 0.6282, 0.6575, 0.68698, 0.71223, 0.7417 V, step 25.257 mV, range 198.37 mV, 194.02 nA, slope 0.00047 mV/ms, codes 000 and 001 repeated with the hold | the same to every printed digit, the same repeats |
 | retention | ff_hot, loaded | 719 | 584 | as above | the same to every printed digit, the same repeats |
-| retention | sf_cold, side by side | 313 | 276 | code 000 to 111 at 0.82613, 0.84991, 0.87007, 0.89387, 0.91675, 0.94056, 0.96034, 0.98414 V, step 19.778 mV, range 158.02 mV, 21.136 nA, slope 0.36586 mV/ms | the same to every printed digit |
-| retention | fs_hot, side by side | 587 | 553 | code 000 to 111 at 0.57134, 0.60155, 0.62852, 0.65872, 0.68947, 0.71965, 0.74594, 0.77611 V, step 26.289 mV, range 204.78 mV, 443.86 nA, slope 0.00107 mV/ms, codes 000 and 011 repeated with the hold | the same to every printed digit, the same repeats |
+| retention | sf_cold, side by side, loaded | 313 | 276 | code 000 to 111 at 0.82613, 0.84991, 0.87007, 0.89387, 0.91675, 0.94056, 0.96034, 0.98414 V, step 19.778 mV, range 158.02 mV, 21.136 nA, slope 0.36586 mV/ms | the same to every printed digit |
+| retention | fs_hot, side by side, loaded | 587 | 553 | code 000 to 111 at 0.57134, 0.60155, 0.62852, 0.65872, 0.68947, 0.71965, 0.74594, 0.77611 V, step 26.289 mV, range 204.78 mV, 443.86 nA, slope 0.00107 mV/ms, codes 000 and 011 repeated with the hold | the same to every printed digit, the same repeats |
 
 The wake-up, start-up and hold benches are unchanged. On commit 5875dfa, on the same loaded machine, the wake-up bench took 573 s at tt (t_wake 69.87 and 62.87 ns, drift 0.0016 mV) and 585 s at ss_cold (72.835 and 65.919 ns, drift 0.0035 mV), and the start-up bench 333 s at tt (split 0.0087 mV) and 255 s at ss_cold (split 0.0102 mV).
 
