@@ -47,6 +47,13 @@ macro bench except power (10 MHz), and test cycles had a clock-high time of 120 
 sign-off verdict was SIGNOFF OPEN for `retsnap.toml`, with exactly the rows of
 `signoff/pending` failing, and SIGNOFF PASS for `rs_slice.toml`.
 
+A later clean-clone run of commit 64fa44e, with the cheaper benches of doc/ci_time.md, gave
+the same figures where it was read: the function rows at every corner (its own log), supply
+current 66.55 uA, replica gap 3.94 mV at fs_hot, replica sigma 7.27 mV and retention 194.0 nA
+at ff_hot (the sign-off's summary). It did not pass: on a slower machine the retention run at
+fs_hot was stopped by the bench's 20-minute hang guard, although its log had finished with
+443.9 nA as before. The guard is now 40 minutes, and the whole CI has not been run since.
+
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | function errors (march, screens, TOK) | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -81,8 +88,8 @@ the whole test current. The replica sits 2.70 and 3.94 mV from the array column 
 fs_hot (2 mV allowed), and its flip level has a mismatch sigma of 7.27 mV at tt (2 mV
 allowed). The supply current is over its limit with the extracted slice and kit cells (45.5 uA
 on the schematic with estimated wire and plain kit cells), and the 75% stretch screen flags the
-bridged cell at tt only. The sign-off takes about 365 CPU minutes, over its 150-minute aim
-(doc/ci_time.md). These stand in `signoff/pending` or are reported as they stand, with their
+bridged cell at tt only. The sign-off takes about 365 CPU minutes (538 in the run of 64fa44e on
+a slower machine), over its 150-minute aim (doc/ci_time.md). These stand in `signoff/pending` or are reported as they stand, with their
 causes in doc/screen.md, doc/ci_time.md and doc/failures/supply-current-extracted.md.
 
 The drawn slice (`signoff/rs_slice.toml`) is DRC clean and matches its schematic, and its

@@ -42,6 +42,56 @@ against 5,900, since the iterations follow the switching events more than the st
 `method=gear` took 7,600 (scratch decks, ngspice's own `rusage`). The macro's cost per iteration
 is the load of its several thousand MOS devices (matrix load 104 of a 136 s transient).
 
+## Clean-clone run of commit 64fa44e
+
+`.ci/run` on a clean clone of commit 64fa44e (2026-12-24, 8 cores at 2.0 GHz, `make signoff`
+with six jobs at once, nothing else on the machine) took 105 minutes of wall time: 5695 s for
+the macro's spec group, 584 s for its faults and under a minute for rs_slice.toml. It did not
+pass. Every row gave the verdict of the run of 4ca7207 except retention_trim_step and
+retention_trim_range, whose fs_hot run was stopped by the bench's 20-minute hang guard. That
+run's own log had finished with the figures of before (443.862 nA at code 100, codes 000, 011
+and 110 repeated with the low-node hold, three repeats of about 4 minutes each). The hang guards
+of the retention bench (now 40 minutes) and of the function bench (now 90, since its slowest
+corner took 56 of its 60) were raised in commit f1a694b; what the benches simulate and judge is
+unchanged. The whole CI of f1a694b was started and had not ended when this was written.
+
+An earlier start of the same run was killed for memory: four screen and detect75 runs of the
+step check were started beside its six whole-macro runs, on a machine with no swap, and the
+kernel stopped four of the function bench's five ngspice runs (exit -9). That run was thrown
+away and the machine was left to CI alone for the run above.
+
+Minutes of each bench in the run of 64fa44e, counted as above, against the run of 4ca7207.
+The runs were made on different machines, and this one is slower: the function bench took 275
+minutes here against 166 with 9 to 11% fewer time points (80 ps pulse bound, table below),
+so a time point costs about 1.8 times as much here, and the two columns do not compare
+bench for bench. The function bench's figures were the same as in the table below to the
+printed digit at every corner.
+
+| Bench | Runs | 4ca7207 (min) | 64fa44e, slower machine (min) | Longest run in 64fa44e (min) |
+|---|---|---|---|---|
+| function | 5 corners | 166 | 275 | 56.0 |
+| retention | 5 corners | 44 | 63 (fs_hot stopped at its guard) | 17.9 |
+| wakeup | 5 corners | 33 | 48 | 12.1 |
+| startup | 5 corners | 28 | 46 | 10.9 |
+| access | 5 corners | 12 | 23 | 4.9 |
+| screen | 5 corners | 14 | 20 | 4.3 |
+| snm | 64 samples at 5 corners | 10 | 10 | 0.05 |
+| sa_offset | 64 samples at 5 corners | 8 | 10 | 0.03 |
+| detect75 | 5 corners | 7 | 9 | 2.3 |
+| power | tt | 4 | 7 | 7.2 |
+| replica | 20 samples at tt | 6 | 7 | 0.5 |
+| hold | 5 corners | 4 | 6 | 1.3 |
+| faults | both faults | 28 | 14 (folder times) | |
+| all | | 365 | 538 | |
+
+The benches made cheaper since 4ca7207 (screen, detect75, snm, sa_offset, replica, retention)
+took 1.0 to 1.4 times their minutes of 4ca7207 here, and the others 1.5 to 1.9 times.
+Scaled by the function bench's cost per point, the run of 64fa44e would come to about 300 CPU
+minutes on the machine of 4ca7207. Either way the sign-off is about twice its 150-minute aim
+and over the 30-minute wall-time aim, and on two cores it would run for over four hours here,
+so the two-core run (`taskset -c 0,1 .ci/run`) was not made. The section "Where the time goes"
+below shows why the function bench alone needs about 125 CPU minutes over five corners.
+
 ## Attempts
 
 - Step-bound corners spaced 1.8 times the bound, and the wake-up bench on eight cycles (commit c468a83): screen bench 45 to 22 minutes, total about 410.

@@ -29,3 +29,23 @@ The screen bench took its own step bound and largest step, so `RETSNAP_STEP` did
 | detect75 | ss_cold | bridged flip 0, nominal 0 | bridged flip 0, nominal 0 |
 
 Every count and every pass or fail is the same with the bound halved, and the level position moves by 0.01 points. The freeze at ss_cold moves by 0.27 ns, most of it from the 100 ps ramp span, where the start of the ramp steps WDG up by about 50 mV. The earlier bound of 20 ps over the whole pulse, halved by hand at tt, moved the freeze by 1 ps.
+
+### The screen bench's bounds since commit 18b0b69
+
+The screen and detect75 benches now bound a test pulse at 40 ps only up to 2 ns after their own
+pulse end, with a largest free step of 2 ns elsewhere (doc/ci_time.md). Both were rerun on
+commit 64fa44e at sf_cold and ss_cold with `RETSNAP_STEP=0.5` (`signoff sim -j 1 --out
+build/runs/sc_BENCH_CORNER signoff/retsnap.toml BENCH --corner CORNER`), and set against the
+normal-bound runs with the same bounds on commit 18b0b69 (doc/ci_time.md, screen table). The
+normal-bound runs of the CI of 64fa44e were not kept, so they were not compared here.
+
+| Bench | Corner | Normal bound (18b0b69) | Bound halved (64fa44e) |
+|---|---|---|---|
+| screen | sf_cold | 5/3 flip 1 and 0, 3/5 flip 0 and 0, TOK 1 and 0, position 52.765%, replica gap 0.99517 mV, overshoot 0.025043 mV | 5/3 flip 1 and 0, 3/5 flip 0 and 0, TOK 1 and 0, position 52.754%, replica gap 0.99457 mV, overshoot 0.025125 mV, rows open to FROZEN 23.113 ns |
+| screen | ss_cold | 5/3 flip 1 and 0, 3/5 flip 0 and 0, TOK 1 and 0, position 61.14%, replica gap 1.3687 mV, overshoot 0.011802 mV | 5/3 flip 1 and 0, 3/5 flip 0 and 0, TOK 1 and 0, position 61.131%, replica gap 1.3694 mV, overshoot 0.0089942 mV, rows open to FROZEN 45.242 ns |
+| detect75 | sf_cold | bridged flip 0, nominal 0 | bridged flip 0, nominal 0 |
+| detect75 | ss_cold | bridged flip 0, nominal 0 | bridged flip 0, nominal 0 |
+
+Every count and every pass or fail is the same with the bound halved, and the level position
+moves by 0.01 points, as with the earlier bounds. These halved runs shared the machine with the
+first start of the CI run of 64fa44e, which was killed for memory (doc/ci_time.md).
