@@ -51,8 +51,9 @@ A later clean-clone run of commit 64fa44e, with the cheaper benches of doc/ci_ti
 the same figures where it was read: the function rows at every corner (its own log), supply
 current 66.55 uA, replica gap 3.94 mV at fs_hot, replica sigma 7.27 mV and retention 194.0 nA
 at ff_hot (the sign-off's summary). It did not pass: on a slower machine the retention run at
-fs_hot was stopped by the bench's 20-minute hang guard, although its log had finished with
-443.9 nA as before. The guard is now 40 minutes, and the whole CI has not been run since.
+fs_hot was stopped by the bench's 20-minute hang guard in the held repeat of code 110, after
+it had printed 443.9 nA at code 100 as before but before the trim step and range. The guard
+is now 40 minutes, and the whole CI has not been run since.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|

@@ -49,8 +49,11 @@ with six jobs at once, nothing else on the machine) took 105 minutes of wall tim
 the macro's spec group, 584 s for its faults and under a minute for rs_slice.toml. It did not
 pass. Every row gave the verdict of the run of 4ca7207 except retention_trim_step and
 retention_trim_range, whose fs_hot run was stopped by the bench's 20-minute hang guard. That
-run's own log had finished with the figures of before (443.862 nA at code 100, codes 000, 011
-and 110 repeated with the low-node hold, three repeats of about 4 minutes each). The hang guards
+run had printed the figures of the default code as before (0.689467 V, 443.862 nA, 0.00107
+mV/ms) and had set codes 000 to 101, with codes 000 and 011 repeated with the low-node hold
+(4.7 and 4.0 minutes), when the guard stopped it in the held repeat of code 110; code 111 was
+not reached, so the trim step and range were not printed. From the times of its other codes
+it would have needed about 23 minutes. The hang guards
 of the retention bench (now 40 minutes) and of the function bench (now 90, since its slowest
 corner took 56 of its 60) were raised in commit f1a694b; what the benches simulate and judge is
 unchanged. The whole CI of f1a694b was started and had not ended when this was written.
