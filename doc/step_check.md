@@ -34,7 +34,7 @@ Every count and every pass or fail is the same with the bound halved, and the le
 
 The screen and detect75 benches now bound a test pulse at 40 ps only up to 2 ns after their own
 pulse end, with a largest free step of 2 ns elsewhere (doc/ci_time.md). Both were rerun on
-commit 64fa44e at sf_cold and ss_cold with `RETSNAP_STEP=0.5` (`signoff sim -j 1 --out
+commit 64fa44e at sf_cold and ss_cold (the extracted slice and kit cells with our other blocks as schematic netlists, as in CI) with `RETSNAP_STEP=0.5` (`signoff sim -j 1 --out
 build/runs/sc_BENCH_CORNER signoff/retsnap.toml BENCH --corner CORNER`), and set against the
 normal-bound runs with the same bounds on commit 18b0b69 (doc/ci_time.md, screen table). The
 normal-bound runs of the CI of 64fa44e were not kept, so they were not compared here.
