@@ -7,6 +7,7 @@ import numpy as np
 # A figure that cannot be measured is printed as a value that fails its row.
 FAIL_TIME_NS = 1.0e3
 FAIL_COUNT = 999
+FAIL_FRACTION = 99.0
 
 
 class MeasureError(Exception):
@@ -79,6 +80,35 @@ def read_access(wl, sao, saob, data, vdd, start, stop):
     if bit != data:
         return None, bit
     return first - wl_rise, bit
+
+
+def pulse_width(time, value, level, after=0.0, before=math.inf):
+    """Rise and fall of the first high pulse through level in (after, before), as (rise, fall).
+
+    A pulse that does not both rise and fall inside the span gives None."""
+    rise = crossing(time, value, level, "rise", after, before)
+    if rise is None:
+        return None
+    fall = crossing(time, value, level, "fall", rise, before)
+    if fall is None:
+        return None
+    return rise, fall
+
+
+def write_cross(time, q, qb, written, after, before=math.inf):
+    """First time in (after, before) where a cell being written with the bit written has q = qb."""
+    split = np.asarray(q, float) - np.asarray(qb, float)
+    return crossing(time, split, 0.0, "rise" if written else "fall", after, before)
+
+
+def cross_fraction(pulse, cross):
+    """Share of a write pulse (rise, fall) that passes before the cell crosses over at cross.
+
+    A cell that crosses only after the pulse has ended gives more than 1. A write whose pulse
+    or crossing is missing, or that crossed before the pulse, gives FAIL_FRACTION."""
+    if pulse is None or cross is None or not pulse[0] < cross:
+        return FAIL_FRACTION
+    return (cross - pulse[0]) / (pulse[1] - pulse[0])
 
 
 def edge_gap(first_edge, second_edge):
@@ -187,6 +217,35 @@ def average_current(time, currents, period, start, cycles):
     grid = np.linspace(start, stop, 2000 * cycles + 1)
     sampled = np.interp(grid, time, total)
     return float(np.trapezoid(sampled, grid) / (stop - start))
+
+
+def charge(time, currents, start, stop):
+    """Charge drawn from the supplies from start to stop (C), the sum of the currents integrated.
+
+    currents is a list of arrays of current drawn from each supply (A, positive into the circuit)."""
+    if not currents:
+        raise MeasureError("no supply current was given")
+    if not stop > start:
+        raise MeasureError("the charge window is empty")
+    time = np.asarray(time, float)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the charge window lies outside the run")
+    total = np.sum([np.asarray(one, float) for one in currents], axis=0)
+    grid = np.linspace(start, stop, 2001)
+    # The grid alone can step over a spike of a few ps, so the run's own points are added.
+    inside = time[(time > start) & (time < stop)]
+    grid = np.union1d(grid, inside)
+    return float(np.trapezoid(np.interp(grid, time, total), grid))
+
+
+def charge_by_kind(time, currents, cycles):
+    """Mean charge of each kind of cycle, from (kind, start, stop) spans, as {kind: C}."""
+    if not cycles:
+        raise MeasureError("no cycle was given")
+    found = {}
+    for kind, start, stop in cycles:
+        found.setdefault(kind, []).append(charge(time, currents, start, stop))
+    return {kind: sum(values) / len(values) for kind, values in found.items()}
 
 
 def settled(time, value, window, limit):

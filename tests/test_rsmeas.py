@@ -114,6 +114,39 @@ def test_edge_gap_sign_and_missing_edge():
         rsmeas.edge_gap(None, 1e-9)
 
 
+# WRITE PULSE
+
+def word_line(rise, fall, stop=20e-9):
+    time = np.array([0.0, rise - 50e-12, rise + 50e-12, fall - 50e-12, fall + 50e-12, stop])
+    return time, np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+
+
+def test_pulse_width_at_half_supply():
+    rise, fall = rsmeas.pulse_width(*word_line(2e-9, 7e-9), VDD / 2)
+    assert rise == pytest.approx(2e-9)
+    assert fall == pytest.approx(7e-9)
+    assert rsmeas.pulse_width(*word_line(2e-9, 7e-9), VDD / 2, after=3e-9) is None
+    assert rsmeas.pulse_width(*word_line(2e-9, 7e-9), VDD / 2, before=6e-9) is None
+
+
+def test_write_cross_of_zero_and_one():
+    time = np.array([0.0, 3e-9, 4e-9, 20e-9])
+    q = np.array([VDD, VDD, 0.0, 0.0])
+    qb = np.array([0.0, 0.0, VDD, VDD])
+    assert rsmeas.write_cross(time, q, qb, 0, 0.0) == pytest.approx(3.5e-9)
+    assert rsmeas.write_cross(time, q, qb, 1, 0.0) is None
+    assert rsmeas.write_cross(time, qb, q, 1, 0.0) == pytest.approx(3.5e-9)
+    assert rsmeas.write_cross(time, q, qb, 0, 3.6e-9) is None
+
+
+def test_cross_fraction_and_failed_writes():
+    assert rsmeas.cross_fraction((2e-9, 12e-9), 3e-9) == pytest.approx(0.1)
+    assert rsmeas.cross_fraction((2e-9, 4e-9), 5e-9) == pytest.approx(1.5)
+    assert rsmeas.cross_fraction(None, 3e-9) == rsmeas.FAIL_FRACTION
+    assert rsmeas.cross_fraction((2e-9, 12e-9), None) == rsmeas.FAIL_FRACTION
+    assert rsmeas.cross_fraction((2e-9, 12e-9), 1e-9) == rsmeas.FAIL_FRACTION
+
+
 # SEARCH AND COUNTS
 
 def test_bisect_finds_a_falling_target():
@@ -163,6 +196,43 @@ def test_average_current_rejects_partial_or_outside_window():
         rsmeas.average_current(time, one, 100e-9, 500e-9, 6)
     with pytest.raises(rsmeas.MeasureError):
         rsmeas.average_current(time, [], 100e-9, 0, 2)
+
+
+def test_charge_of_two_supplies():
+    time = np.linspace(0, 1e-6, 1001)
+    value = rsmeas.charge(time, [np.full_like(time, 20e-6), np.full_like(time, 40e-6)], 100e-9, 300e-9)
+    assert value == pytest.approx(60e-6 * 200e-9, rel=1e-6)
+
+
+def test_charge_keeps_a_spike_between_grid_points():
+    # A 1 mA spike of 2 ps on a run with irregular points: 1 fC.
+    time = np.array([0.0, 50e-9, 50.0e-9 + 1e-12, 50e-9 + 3e-12, 50e-9 + 4e-12, 100e-9])
+    current = np.array([0.0, 0.0, 1e-3, 1e-3, 0.0, 0.0])
+    assert rsmeas.charge(time, [current], 0.0, 100e-9) == pytest.approx(3e-15, rel=1e-3)
+
+
+def test_charge_rejects_bad_windows():
+    time = np.linspace(0, 1e-6, 1001)
+    one = [np.ones_like(time)]
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.charge(time, one, 500e-9, 400e-9)
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.charge(time, one, 900e-9, 1.1e-6)
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.charge(time, [], 0, 100e-9)
+
+
+def test_charge_by_kind_averages_each_kind():
+    period = 100e-9
+    time = np.linspace(0, 400e-9, 40001)
+    # Writes draw 2 mA for 2 ns, reads 1 mA for 2 ns.
+    current = np.where((time % period) < 2e-9, np.where((time // period) % 2 == 0, 2e-3, 1e-3), 0.0)
+    cycles = [("write" if index % 2 == 0 else "read", index * period, (index + 1) * period) for index in range(4)]
+    found = rsmeas.charge_by_kind(time, [current], cycles)
+    assert found["write"] == pytest.approx(4e-12, rel=0.01)
+    assert found["read"] == pytest.approx(2e-12, rel=0.01)
+    with pytest.raises(rsmeas.MeasureError):
+        rsmeas.charge_by_kind(time, [current], [])
 
 
 def test_settled_level():
