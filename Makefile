@@ -9,7 +9,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout slice picture sim test signoff window stepcheck crossings mismatch clean
+.PHONY: all netlists layout slice picture sim test signoff window stepcheck crossings mismatch powersplit clean
 
 all: netlists
 
@@ -76,6 +76,10 @@ crossings: netlists layout
 
 mismatch: netlists layout
 	signoff sim -j 3 --out build/mismatch benches/mismatch/mismatch.toml screen_mc
+
+powersplit: netlists layout
+	signoff sim -j 1 --out build/powersplit benches/powersplit/powersplit.toml power_split --corner tt
+	@cat build/powersplit/spec/power_split/tt/power_split.md
 
 clean:
 	rm -rf build
