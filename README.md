@@ -110,7 +110,9 @@ kit in `$PDK_ROOT`, and Python 3 with NumPy and pytest. The daily commands are:
 `make signoff` runs the whole sign-off of both configurations. Runs too long for CI are make
 targets whose results are kept in doc/: `make window` (retention window), `make crossings`
 (each block's shortest bench at the crossing corners), `make stepcheck` (macro benches with
-every step bound halved, doc/step_check.md) and `make mismatch` (the screens on the whole macro with mismatch, doc/screen.md).
+every step bound halved, doc/step_check.md), `make mismatch` (the screens on the whole macro with
+mismatch, doc/screen.md) and `make powersplit` (the power bench's supply current by block group,
+in "Supply current by block group").
 
 ## Sign-off
 

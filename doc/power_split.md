@@ -1,0 +1,48 @@
+# Supply current by block group
+
+The supply-current row is judged on the sum of I(VDD) and I(VDDM), which does not say which
+blocks draw the charge. `make powersplit` runs the power bench's stimulus (10 MHz, writes of
+0x5555 and 0xAAAA to row 5 with a read after each, four warm-up cycles and four measured ones)
+on a copy of the top subcircuit in which the VDD pin of every instance is fed through a 0 V
+source of its block group. The copy is written into the run folder from spice/retsnap.spice at
+run time, so it always follows the top. VDDM feeds only the header, and through it the array,
+so its source stands for both. The average is taken over the four measured cycles, and the charge
+of a write or a read cycle is the mean over the two cycles of that kind, from one rising edge to
+the next. The run fails when the groups do not add up to the supplies' own current within 0.1%,
+or when a read returns the wrong word.
+
+## Split at tt
+
+Run: `make powersplit` (`signoff sim -j 1 --out build/powersplit benches/powersplit/powersplit.toml
+power_split --corner tt`) at commit cafc885, with the extracted column slice and the kit cells
+extracted, 245 s of CPU. In the design at that commit a write holds the row and WEN until CLK
+falls.
+
+| Blocks | Current (uA) | Write cycle (pC) | Read cycle (pC) |
+|---|---|---|---|
+| 16 slices | 41.74 | 4.695 | 3.653 |
+| rs_ctrl | 12.50 | 1.027 | 1.472 |
+| 16 rs_dio | 8.49 | 0.698 | 1.003 |
+| rs_rowdec | 2.92 | 0.292 | 0.291 |
+| rs_header (VDD pin) | 0.03 | 0.003 | 0.003 |
+| rs_wdref (VDD pin) | 0.01 | 0.001 | 0.001 |
+| VDDM (header and array) | 0.87 | 0.173 | 0.001 |
+| Sum | 66.55 | 6.889 | 6.424 |
+
+The sum is the 66.55 uA that the power bench prints for the same design, and its write and
+read charges are the bench's `write_charge_pc` and `read_charge_pc`.
+
+## Notes
+
+- The slices draw 63% of the current, and more in a write (4.70 pC) than in a read (3.65 pC).
+  The scratch version with the write ended by the SAE chain, in the failure note "Supply current
+  over the limit with the extracted slice" (section Open), drew 3.20 pC in the slices per write.
+  The difference, 1.5 pC a write or about 7.5 uA at 10 MHz, is the cost of holding the row and
+  WEN until CLK falls and starting the precharge only then.
+- rs_ctrl draws more in a read (1.47 pC) than in a write (1.03 pC), since only a read fires
+  the SAE chain and SAE's buf_8 drives the sense amplifiers of 16 slices.
+- rs_dio draws 1.00 pC in a read, when the output latch and Q buffer of every bit switch
+  (each read returns the complement of the one before), against 0.70 pC in a write, when the
+  data flops take the new word.
+- VDDM draws its charge in the write cycle, when the written cells flip, and almost none in a
+  read.
