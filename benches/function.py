@@ -79,6 +79,12 @@ def screen(zeros):
     return cycles
 
 
+def line_nodes():
+    """Both bitlines of every column, the replica column's pair and WDG."""
+    pairs = [f"xr.xs{bit}.{line}" for bit in range(rsbench.WIDTH) for line in ("bl", "blb")]
+    return pairs + ["xr.xref.rbl", "xr.xref.rblb", "xr.wdg"]
+
+
 # CHECKS
 
 class Tally:
@@ -186,6 +192,7 @@ def main():
     macro.extra = [f"rbridge {bridged[0]} {bridged[1]} {resistance:.6g}"]
     vectors = rsbench.word_nodes() + [f"xr.wl{row}" for row in HALF] + [
         "xr.wd", "xr.pchb", "xr.vvdd", "rdy", "tok"] + [f"xr.xs{bit}.{line}" for bit in (0, BRIDGE_BIT) for line in ("bl", "blb")]
+    vectors += [name for name in line_nodes() if name not in vectors]
     waves = rsbench.run_macro(where, macro, "macro", vectors, cells=[tuple(bridged)])
 
     tally = Tally()
@@ -245,6 +252,7 @@ def main():
     rsbench.figure("gap_wd_pchb_ps", 1e12 * min(gap[2] for gap in gaps))
     rsbench.figure("bl_unlinked_min_v", min(unlinked))
     rsbench.figure("vvdd_sag_mv", 1e3 * (where.vdd - min(vvdd)))
+    rsbench.line_peak(where.vdd, [rsmeas.highest(waves, line_nodes())])
 
 
 if __name__ == "__main__":

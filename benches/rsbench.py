@@ -85,6 +85,17 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def line_peak(vdd, peaks):
+    """Print the highest of several (level, node, time) peaks of bitlines and WDG, against VDD.
+
+    The node and time go on a line of their own, without an equals sign, so that no figure is
+    read from it."""
+    level, name, when = max(peaks)
+    print(f"line peak: {level:.4f} V on {name} at {1e9 * when:.3f} ns", flush=True)
+    figure("line_peak_v", level)
+    figure("line_peak_mv", 1e3 * (level - vdd))
+
+
 def includes(where, spice=()):
     """Header, netlist and the SPICE levels that the netlist does not already hold (a drawn slice)."""
     lines = [f".include {where.header}", f".include {where.netlist}"]

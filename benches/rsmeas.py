@@ -88,6 +88,25 @@ def edge_gap(first_edge, second_edge):
     return second_edge - first_edge
 
 
+def highest(waves, names):
+    """Highest level that any of the named waves reaches, as (level, name, time)."""
+    if not names:
+        raise MeasureError("no wave was named for the peak")
+    best = None
+    for name in names:
+        if name not in waves:
+            raise MeasureError(f"{name} was not saved")
+        time, value = (np.asarray(part, float) for part in waves[name])
+        if value.size == 0 or time.size != value.size:
+            raise MeasureError(f"{name} has no matching points of time and value")
+        if not np.all(np.isfinite(value)):
+            raise MeasureError(f"{name} holds a value that is not a number")
+        index = int(np.argmax(value))
+        if best is None or value[index] > best[0]:
+            best = (float(value[index]), name, float(time[index]))
+    return best
+
+
 # STATIC NOISE MARGIN
 
 def butterfly_snm(forward, backward):

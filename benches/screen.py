@@ -40,6 +40,9 @@ PULSE_STEP = 40e-12                         # test pulses, finer than the macro'
 # saved cell flipped inside the bound. Another corner takes the function bench's span.
 PULSE_END = {"tt": 48.3e-9, "ss_cold": 52.9e-9, "ff_hot": 49.2e-9, "sf_cold": 34.0e-9, "fs_hot": 98.1e-9}
 PULSE_AFTER = 2e-9
+# Both bitlines of the bridged slice, of the nominal column that stands for the other 15 and of
+# the replica column, and WDG, whose copy on x0 is the same node behind a 0 V sense source.
+LINE_NODES = ["xcol.bl", "xcol.blb", "bl0", "blb0", "xref.rbl", "xref.rblb", "wdg"]
 
 
 # MEASUREMENTS
@@ -259,6 +262,12 @@ def wave_names(where):
             "xref.rblb", "xref.q6"] + [node(where, cell, "q") for cell in cell_names()]
 
 
+def line_peak(waves, run):
+    """Highest bitline or WDG level of one run, its node named with the run."""
+    level, name, when = rsmeas.highest(waves, LINE_NODES)
+    return level, f"{name} in {run}", when
+
+
 def state_time(rise, high):
     """Time at which the cells' states are read after a test cycle."""
     return rise + high + PERIOD / 4
@@ -397,6 +406,7 @@ def main():
     # 5/3 screen, then a test cycle too short to reach the freeze
     timeline = Timeline([TEST_HIGH] if args.screen else [TEST_HIGH, SHORT_HIGH])
     waves, states = run_column(where, timeline, 5, bridge, bound, "screen53", last_read(timeline) if args.screen else None)
+    peaks = [line_peak(waves, "screen53")]
     expected, made = len(cell_names()), len(states[0])
     flagged, others = flips(states[0], 5, vdd) if made == expected else (0, rsmeas.FAIL_COUNT)
     rsbench.figure("checks_expected", expected)
@@ -413,6 +423,7 @@ def main():
         rsbench.figure("nominal_flips", rsmeas.counted(others, expected, made))
         if margin is not None:
             rsbench.figure("ramp_margin_mv", 1e3 * margin)
+        rsbench.line_peak(vdd, peaks)
         return
     rsbench.figure("bridged_flip_53", flagged if made == expected else 0)
     rsbench.figure("nominal_flips_53", rsmeas.counted(others, expected, made))
@@ -459,6 +470,7 @@ def main():
     # 3/5 screen
     timeline = Timeline([TEST_HIGH])
     waves, states = run_column(where, timeline, 3, bridge, bound, "screen35", last_read(timeline))
+    peaks.append(line_peak(waves, "screen35"))
     margins = [height for height in (margin, check_ramp(where, timeline, waves, half_edge)) if height is not None]
     made = len(states[0])
     flagged, others = flips(states[0], 3, vdd) if made == expected else (rsmeas.FAIL_COUNT,) * 2
@@ -466,6 +478,7 @@ def main():
     rsbench.figure("nominal_flips_35", rsmeas.counted(others, expected, made))
     if margins:
         rsbench.figure("ramp_margin_mv", 1e3 * min(margins))
+    rsbench.line_peak(vdd, peaks)
 
 
 if __name__ == "__main__":

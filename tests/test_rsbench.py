@@ -310,3 +310,18 @@ def test_sweep_reads_one_curve_per_cell(tmp_path):
     assert curves[1] == ([0.0, 0.9, 1.8], [1.7, 0.8, 0.1])
     with pytest.raises(rsmeas.MeasureError):
         rsbench._sweep(path, 3)
+
+
+def test_line_peak_prints_the_highest_against_vdd(capsys):
+    rsbench.line_peak(1.98, [(2.42, "xr.xs3.bl", 105e-9), (2.52, "xr.xs3.blb", 106e-9), (1.98, "xr.wdg", 10e-9)])
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(figures["line_peak_v"]) == pytest.approx(2.52)
+    assert float(figures["line_peak_mv"]) == pytest.approx(540)
+    named = [line for line in lines if "xr.xs3.blb" in line]
+    assert len(named) == 1 and "=" not in named[0] and "106.000 ns" in named[0]
+
+
+def test_line_peak_below_vdd_is_negative(capsys):
+    rsbench.line_peak(1.8, [(1.799, "xr.xs0.bl", 0.0)])
+    assert "line_peak_mv = -1" in capsys.readouterr().out

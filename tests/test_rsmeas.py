@@ -114,6 +114,29 @@ def test_edge_gap_sign_and_missing_edge():
         rsmeas.edge_gap(None, 1e-9)
 
 
+# PEAKS
+
+def test_highest_names_the_node_and_time():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    waves = {"bl": (time, [1.8, 2.3, 1.9, 1.8]), "blb": (time, [1.8, 2.1, 2.45, 1.8]), "wdg": (time, [0.0, 1.8, 1.8, 1.8])}
+    assert rsmeas.highest(waves, ["bl", "blb", "wdg"]) == (2.45, "blb", 2e-9)
+    assert rsmeas.highest(waves, ["wdg", "bl"]) == (2.3, "bl", 1e-9)
+
+
+def test_highest_takes_the_first_node_on_a_tie():
+    time = [0.0, 1e-9]
+    waves = {"a": (time, [1.8, 1.8]), "b": (time, [1.8, 1.8])}
+    assert rsmeas.highest(waves, ["b", "a"]) == (1.8, "b", 0.0)
+
+
+def test_highest_fails_on_a_missing_or_broken_wave():
+    time = [0.0, 1e-9]
+    waves = {"bl": (time, [1.8, math.nan]), "blb": (time, [1.8]), "wdg": ([], [])}
+    for names in (["bl"], ["blb"], ["wdg"], ["other"], []):
+        with pytest.raises(rsmeas.MeasureError):
+            rsmeas.highest(waves, names)
+
+
 # SEARCH AND COUNTS
 
 def test_bisect_finds_a_falling_target():

@@ -206,3 +206,18 @@ def test_check_ramp_fails_near_the_flip_level_or_with_late_rows(monkeypatch):
 def test_check_ramp_without_a_span_gives_none(monkeypatch):
     monkeypatch.setattr(screen, "RAMP_SPAN", {})
     assert screen.check_ramp(Where, one_test(), ramp_waves(), 0.89) is None
+
+
+# BITLINE AND WDG PEAK
+
+def test_line_nodes_are_saved_in_either_slice(monkeypatch):
+    for flat in (False, True):
+        where = rsbench.Corner("tt", VDD, 27, "", Path("."), Path("h"), Path("n"), flat=flat)
+        assert set(screen.LINE_NODES) <= set(screen.wave_names(where))
+
+
+def test_line_peak_names_the_run():
+    time = [0.0, 1e-9, 2e-9]
+    waves = {name: (time, [VDD, VDD, VDD]) for name in screen.LINE_NODES}
+    waves["xref.rblb"] = (time, [VDD, 2.2, VDD])
+    assert screen.line_peak(waves, "screen35") == (2.2, "xref.rblb in screen35", 1e-9)
