@@ -44,6 +44,8 @@ The `screen` bench runs one rs_slice with the bridge in row 6, one nominal colum
 
 The window edges are measured on two rs_bitcell with both bitlines forced by the bench at L - s/2 and L + s/2, L falling 0.5 mV/ns, where s is x0's split at the freeze, the cells sit on the VVDD of the freeze and their word line at the word-line level of the freeze. A first version took the word line at the ideal VDD while the real rows sit 35 to 40 mV lower through the supply resistor, which put the edges too high.
 
+Both runs also give the highest voltage on any saved bitline (xcol, x0 and the replica pair) and on WDG over the whole run. It is printed as line_peak_v and as line_peak_mv above the corner's VDD, and the node, run and time are written on a line of their own in the bench's log. The function bench prints the same figures over both lines of all sixteen columns, the replica pair and WDG. The rows screen_line_peak and function_line_peak hold them at VDD + 0.1 V, because above that a closed row's access device sees more than its rating and the precharge PMOS drains are forward-biased. The figure is listed as printed, since a pair that only precharges stays at the macro's VDD, which sits behind 1 ohm, and reads a little below zero.
+
 ## Results
 
 From the `screen` bench in the clean-clone CI run of commit c468a83, with the column slice (xcol) simulated from its Magic extraction and the other blocks on their schematic netlists. Levels are the mean of a pair, splits are BLB - BL, and the window edges are taken at x0's split, VVDD and word-line level at the freeze.
@@ -72,6 +74,17 @@ From the `screen` bench in the clean-clone CI run of commit c468a83, with the co
 At sf_cold the bridged cell flips while the rows open, since the start level is only 8 mV above the half-SNM edge there, so its level step is not a step at the frozen level. The header's sag stays under 50 mV at every corner.
 
 The least clock-high time of a test cycle is the time from CLK's rise to the end of the pulse at the slowest corner. On the whole macro with the extracted slice it is 106.1 ns at fs_hot (50.1 at tt, 55.0 at ss_cold, 53.1 at ff_hot, 31.9 at sf_cold, from the screens of the function bench), which is later than on this column bench because the WDG ramp carries the wiring of sixteen drawn slices. The datasheet should give 120 ns, and both the function bench and this bench use 120 ns for the long test cycle and 4 ns for the short one, which no corner can finish.
+
+### Bitline and WDG peak
+
+From `signoff sim -j 1 --out build/lp/screen_CORNER signoff/retsnap.toml screen --corner CORNER` on commit abbd495 (extracted column slice, the other blocks on their schematic netlists), with PCHB still rising with WD:
+
+| Corner | line_peak_v (V) | line_peak_mv (100 or less) | Node | Start of a test cycle: xcol, x0, replica pair (V) | WDG after the pulse ends (V) |
+|---|---|---|---|---|---|
+| tt, 1.80 V | 2.2738 | 473.8 | x0 BL, 2.56 ns into the long test cycle | 2.19, 2.27, 2.25 | 1.981 |
+| ff_hot, 1.98 V | 2.5278 | 547.8 | replica BL, 1.73 ns into the short test cycle | 2.43, 2.52, 2.53 | 2.043 |
+
+screen_line_peak misses at both corners, as expected while the pairs float when WDG rises. WDG itself also goes above VDD after the pulse ends. It is still frozen when TMR falls and the rows close, and as the linked pairs rise from the frozen level the followers' gate coupling lifts it from 1.59 V to 1.98 V at tt (VDD + 0.18 V). It stays there for about 11 ns, until it is pulled back to VDD while WD is still high (WD falls with CLK, 74 ns after TMR at tt). At ff_hot it reaches 2.04 V. At tt that alone misses the row, so PCHB held low while WDG rises will not be enough there. The other three corners were not run.
 
 ## Mismatch
 
