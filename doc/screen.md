@@ -84,7 +84,11 @@ From `signoff sim -j 1 --out build/lp/screen_CORNER signoff/retsnap.toml screen 
 | tt, 1.80 V | 2.2738 | 473.8 | x0 BL, 2.56 ns into the long test cycle | 2.19, 2.27, 2.25 | 1.981 |
 | ff_hot, 1.98 V | 2.5278 | 547.8 | replica BL, 1.73 ns into the short test cycle | 2.43, 2.52, 2.53 | 2.043 |
 
-screen_line_peak misses at both corners, as expected while the pairs float when WDG rises. WDG itself also goes above VDD after the pulse ends. It is still frozen when TMR falls and the rows close, and as the linked pairs rise from the frozen level the followers' gate coupling lifts it from 1.59 V to 1.98 V at tt (VDD + 0.18 V). It stays there for about 11 ns, until it is pulled back to VDD while WD is still high (WD falls with CLK, 74 ns after TMR at tt). At ff_hot it reaches 2.04 V. At tt that alone misses the row, so PCHB held low while WDG rises will not be enough there. The other three corners were not run.
+screen_line_peak misses at both corners, as expected while the pairs float when WDG rises. WDG itself also goes above VDD after the pulse ends. It is still frozen when TMR falls and the rows close, and as the linked pairs rise from the frozen level the followers' gate coupling lifts it from 1.59 V to 1.98 V at tt (VDD + 0.18 V). It stays there for about 11 ns, until it is pulled back to VDD while WD is still high (WD falls with CLK, 74 ns after TMR at tt). At ff_hot it reaches 2.04 V. At tt that alone misses the row, so PCHB held low while WDG rises will not be enough there.
+
+The function bench at tt on the same commit (`signoff sim -j 1 --out build/lp/function_tt signoff/retsnap.toml function --corner tt`, 1896 CPU seconds, 15212 time points) gave line_peak_v 2.2262 V and line_peak_mv 426.2 on the replica BL, 0.44 ns after WD rises in the 5/3 test cycle. Both test cycles lift every array pair to 2.180 V, above VDD + 0.1 V for 2.9 ns, and the replica pair to 2.226 V. WDG reaches 1.941 V after each pulse and stays above VDD + 0.1 V for 10.4 ns. Outside the test cycles no bitline goes above 1.833 V.
+
+The screen bench at ss_cold, sf_cold and fs_hot and the function bench at every corner but tt were not run.
 
 ## Mismatch
 
