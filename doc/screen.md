@@ -77,7 +77,7 @@ The least clock-high time of a test cycle is the time from CLK's rise to the end
 
 ### Bitline and WDG peak
 
-From `signoff sim -j 1 --out build/lp/screen_CORNER signoff/retsnap.toml screen --corner CORNER` on commit abbd495 (extracted column slice, the other blocks on their schematic netlists), with PCHB still rising with WD:
+From `signoff sim -j 1 --out build/lp/screen_CORNER signoff/retsnap.toml screen --corner CORNER` on commit d5d1d71 (extracted column slice, the other blocks on their schematic netlists), with PCHB still rising with WD:
 
 | Corner | line_peak_v (V) | line_peak_mv (100 or less) | Node | Start of a test cycle: xcol, x0, replica pair (V) | WDG after the pulse ends (V) |
 |---|---|---|---|---|---|
