@@ -5,6 +5,8 @@ import rsmeas
 from rsbench import Cycle
 
 ONES_ROW, ZEROS_ROW = 3, 12
+LEAST_SPLIT = 0.1
+NO_SPLIT_MV = 1e4      # no read reached SAE, so both split rows fail
 
 
 def main():
@@ -25,31 +27,37 @@ def main():
         print(f"access: {error}", flush=True)
         waves, unbounded = error.waves, error.cycles
 
-    worst, split, wrong = 0.0, None, 0
+    worst, splits, wrong = 0.0, [], 0
     for index, (row, data) in reads.items():
         if index in unbounded:
             wrong += rsbench.WIDTH
             continue
         start, stop = macro.rise(index), macro.fall(index)
         sae = rsmeas.crossing(*waves["xr.sae"], where.vdd / 2, "rise", start, stop)
+        row_open = rsmeas.crossing(*waves[f"xr.wl{row}"], where.vdd / 2, "rise", start, stop)
+        # A sense amplifier fired ahead of its row, or on less than the split it needs, reads
+        # by chance, so every such bit counts as wrong whatever it returned.
+        if sae is None or row_open is None or sae < row_open:
+            wrong += rsbench.WIDTH
+            continue
         for bit in bits:
+            bl = rsmeas.level_at(*waves[f"xr.xs{bit}.bl"], sae)
+            blb = rsmeas.level_at(*waves[f"xr.xs{bit}.blb"], sae)
+            gap = (bl - blb) if data else (blb - bl)
+            splits.append(gap)
             seconds, _ = rsmeas.read_access(waves[f"xr.wl{row}"], waves[f"xr.sao{bit}"], waves[f"xr.saob{bit}"], data, where.vdd, start, stop)
-            if seconds is None:
+            if seconds is None or gap < LEAST_SPLIT:
                 wrong += 1
                 continue
             worst = max(worst, seconds)
-            if sae is not None:
-                bl = rsmeas.level_at(*waves[f"xr.xs{bit}.bl"], sae)
-                blb = rsmeas.level_at(*waves[f"xr.xs{bit}.blb"], sae)
-                gap = (bl - blb) if data else (blb - bl)
-                split = gap if split is None else min(split, gap)
         # Q is checked a cycle after the read, past an idle cycle.
         word = rsbench.read_word(waves, macro.rise(index + 2) - 0.05 * macro.period, where.vdd)
         wrong += word != (0xFFFF if data else 0x0000)
 
     rsbench.figure("t_access_ns", rsmeas.FAIL_TIME_NS if wrong else 1e9 * worst)
     rsbench.figure("wrong_reads", wrong)
-    rsbench.figure("split_mv", 1e3 * split if split is not None and not wrong else 0.0)
+    rsbench.figure("split_mv", 1e3 * min(splits) if splits and not wrong else 0.0)
+    rsbench.figure("split_max_mv", 1e3 * max(splits) if splits else NO_SPLIT_MV)
 
 
 if __name__ == "__main__":

@@ -18,11 +18,13 @@ DECISION_STEP = 20e-12
 # A cell flipping in a test pulse regenerates several times slower than the sense latch. At
 # 40 ps the function bench gave the same counts and the same flip and pulse end within 0.1 ns.
 TEST_STEP = 80e-12
-# Where SAE rises after the clock's rising edge, from the access bench on the extracted slice
-# with the kit cells extracted too. The read's step bound covers 0.3 ns before to 0.5 ns after
-# it, and every run checks that SAE rose inside; another corner gets the whole span of the five.
-SAE_DELAY = {"tt": 4.36e-9, "ss_cold": 7.08e-9, "ff_hot": 3.12e-9, "sf_cold": 6.70e-9, "fs_hot": 5.34e-9}
-SAE_BEFORE, SAE_AFTER = 0.3e-9, 0.5e-9
+# Where WLEN and SAE rise after the clock's rising edge, from the access bench on the extracted
+# slice with the kit cells extracted too. A read's step bound runs from 0.2 ns before WLEN, since
+# the whole split is made by the row's short pulse, to 0.5 ns after SAE, and every run checks
+# that both rose inside; another corner gets the whole span of the five.
+WLEN_DELAY = {"tt": 2.04e-9, "ss_cold": 3.07e-9, "ff_hot": 1.48e-9, "sf_cold": 3.21e-9, "fs_hot": 2.52e-9}
+SAE_DELAY = {"tt": 3.10e-9, "ss_cold": 4.80e-9, "ff_hot": 2.30e-9, "sf_cold": 4.78e-9, "fs_hot": 3.75e-9}
+WLEN_BEFORE, SAE_AFTER = 0.2e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
 # screens of the function bench (test_end_ns), which end later than those of the screen bench.
 # Retaken with the kit cells extracted, which end the pulse 1.4 to 3.6 ns later than the plain
@@ -242,9 +244,11 @@ class Macro:
 
 
 def read_window(corner_name):
-    """Span after the rising edge where a read's latch decides, at one corner."""
-    delays = [SAE_DELAY[corner_name]] if corner_name in SAE_DELAY else list(SAE_DELAY.values())
-    return min(delays) - SAE_BEFORE, max(delays) + SAE_AFTER
+    """Span after the rising edge where a read's row pulse and latch decide, at one corner."""
+    known = corner_name in SAE_DELAY
+    opens = [WLEN_DELAY[corner_name]] if known else list(WLEN_DELAY.values())
+    fires = [SAE_DELAY[corner_name]] if known else list(SAE_DELAY.values())
+    return min(opens) - WLEN_BEFORE, max(fires) + SAE_AFTER
 
 
 def test_end(corner_name):
@@ -273,9 +277,9 @@ def flips(time, q, qb, after, before):
     return sorted(found)
 
 
-def check_bounded(macro, window, sae, vdd, tmr=None, end=None, cells=()):
-    """Every SAE rise of a read, every TMR fall of a test and every flip of the cells given as
-    (q, qb) waves in a test must fall inside a step-bounded window."""
+def check_bounded(macro, window, sae, vdd, tmr=None, end=None, cells=(), wlen=None):
+    """Every WLEN and SAE rise of a read, every TMR fall of a test and every flip of the cells
+    given as (q, qb) waves in a test must fall inside a step-bounded window."""
     outside, message = [], ""
     bounded = macro.decisions(window, end)
     for index, cycle in enumerate(macro.cycles):
@@ -294,11 +298,12 @@ def check_bounded(macro, window, sae, vdd, tmr=None, end=None, cells=()):
             continue
         if not cycle.ce or cycle.we or cycle.tm:
             continue
-        when = rsmeas.crossing(*sae, vdd / 2, "rise", rise, macro.fall(index))
-        if when is not None and not rise + window[0] < when < rise + window[1]:
-            outside.append(index)
-            message = message or (f"SAE rose {1e9 * (when - rise):.3g} ns after the edge of cycle {index}, outside "
-                                  f"the step-bounded window of {1e9 * window[0]:.3g} to {1e9 * window[1]:.3g} ns")
+        for name, wave in (("WLEN", wlen), ("SAE", sae)):
+            when = rsmeas.crossing(*wave, vdd / 2, "rise", rise, macro.fall(index)) if wave else None
+            if when is not None and not rise + window[0] < when < rise + window[1] and index not in outside:
+                outside.append(index)
+                message = message or (f"{name} rose {1e9 * (when - rise):.3g} ns after the edge of cycle {index}, outside "
+                                      f"the step-bounded window of {1e9 * window[0]:.3g} to {1e9 * window[1]:.3g} ns")
     if outside:
         raise Unbounded(message, outside)
 
@@ -441,7 +446,7 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
     scale = step_scale()
     maximum = (step or macro.period / 40) * scale
     window = read_window(where.name)
-    extra = ["xr.sae", "xr.tmr"] + [node for pair in cells for node in pair]
+    extra = ["xr.wlen", "xr.sae", "xr.tmr"] + [node for pair in cells for node in pair]
     vectors = list(vectors) + [name for name in dict.fromkeys(extra) if name not in vectors]
     wanted = " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors)
     # Only the measured vectors are kept: the whole macro's every node over a long run takes
@@ -455,7 +460,7 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
     check_steps(found[vectors[0]][0], macro.decisions(window, end), DECISION_STEP, scale)
     try:
         check_bounded(macro, window, found["xr.sae"], where.vdd, found["xr.tmr"], end,
-                      [(found[q], found[qb]) for q, qb in cells])
+                      [(found[q], found[qb]) for q, qb in cells], found["xr.wlen"])
     except Unbounded as error:
         error.waves = found
         raise

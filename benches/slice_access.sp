@@ -1,10 +1,11 @@
 Retsnap column slice, read access from the farthest word line
 
 * Two slices, one reading 0 and one reading 1 from row 15, each with its own
-* word-line driver and SAE chain, so both polarities come from one transient.
+* copy of rs_ctrl's read pulse, SAE taps and word-line path, so both
+* polarities come from one transient.
 .param vdd=1.8
 .param tpch=2n
-.param twlen=3n
+.param tphase=3n
 
 * SUPPLIES
 vvdd vdd_src 0 {vdd}
@@ -14,16 +15,30 @@ vvss vss 0 0
 
 * BENCH SOURCES, 100 ps edges into buf_2 pin drivers
 vpch pch_src 0 pwl(0 0 {tpch} 0 {tpch+100p} {vdd})
-vwlen wlen_src 0 pwl(0 0 {twlen} 0 {twlen+100p} {vdd})
-* READ starts low, which clears the SAE latch; its operating point may sit either way.
-vread read_src 0 pwl(0 0 1n 0 {1n+100p} {vdd})
+vphase phase_src 0 pwl(0 0 {tphase} 0 {tphase+100p} {vdd})
 xbpch pch_src vss vss vdd vdd pchb sky130_fd_sc_hd__buf_2
-xbwlen wlen_src vss vss vdd vdd wlen sky130_fd_sc_hd__buf_2
-xbread read_src vss vss vdd vdd read sky130_fd_sc_hd__buf_2
+xbphase phase_src vss vss vdd vdd phase sky130_fd_sc_hd__buf_2
 
-.subckt read_drive WLEN READ wl sae VDD VSS
+.subckt read_drive PHASE wl sae VDD VSS
+* read pulse and SAE taps of rs_ctrl, started by the access phase of a read
+xread VSS PHASE VSS VSS VDD VDD read sky130_fd_sc_hd__and2b_1
+xpulse1 PHASE VSS VSS VDD VDD pulse1 sky130_fd_sc_hd__buf_2
+xpulse2 pulse1 VSS VSS VDD VDD pulse2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpulse3 pulse2 VSS VSS VDD VDD pulse3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcut pulse1 read pulse3 VSS VSS VDD VDD cut sky130_fd_sc_hd__a21o_1
+xwlen cut PHASE VSS VSS VDD VDD wlen sky130_fd_sc_hd__and2b_4
+xsaedly pulse2 VSS VSS VDD VDD sae_tap sky130_fd_sc_hd__buf_2
+xsaegate read sae_tap VSS VSS VDD VDD sae_int sky130_fd_sc_hd__and2_1
+xsaebuf sae_int VSS VSS VDD VDD sae sky130_fd_sc_hd__buf_8
+
+* high predecode of rs_rowdec and the three other row gates it drives
+xhi wlen VDD VDD VSS VDD VSS VSS VDD VDD hi sky130_fd_sc_hd__a32o_2
+xhifan1 VSS hi VSS VSS VDD VDD hifan1 sky130_fd_sc_hd__nand2_1
+xhifan2 VSS hi VSS VSS VDD VDD hifan2 sky130_fd_sc_hd__nand2_1
+xhifan3 VSS hi VSS VSS VDD VDD hifan3 sky130_fd_sc_hd__nand2_1
+
 * word-line driver of rs_rowdec: row gate and buffer
-xrow VDD WLEN VSS VSS VDD VDD wlb sky130_fd_sc_hd__nand2_1
+xrow VDD hi VSS VSS VDD VDD wlb sky130_fd_sc_hd__nand2_1
 xmp wl wlb VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn wl wlb VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -60,12 +75,6 @@ xmd27 VSS wl VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1
 xmd28 VSS wl VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xmd29 VSS wl VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* SAE chain of rs_ctrl from WLEN
-xchain1 WLEN VSS VSS VDD VDD chain1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xchain2 chain1 VSS VSS VDD VDD chain2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xchain3 chain2 VSS VSS VDD VDD chain3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsaelatch chain3 sae_latch READ VSS VSS VDD VDD sae_latch sky130_fd_sc_hd__o21a_1
-xsaebuf sae_latch VSS VSS VDD VDD sae sky130_fd_sc_hd__buf_8
 * 15 more amplifiers on SAE, about 7 um of gate and 3 fF of wire each
 csae sae VSS 170f
 
@@ -74,10 +83,10 @@ csae sae VSS 170f
 * SLICES
 * Row 15 is read and the other rows stay closed. The test switches are off as in
 * a read: WD and WDG at VSS, WDB at VDD.
-xdrive0 wlen read wl0 sae0 vdd vss read_drive
+xdrive0 phase wl0 sae0 vdd vss read_drive
 xdut0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl0
 + pchb vss vdd vss vss sae0 vss sao0 saob0 vdd vvdd vss rs_slice
-xdrive1 wlen read wl1 sae1 vdd vss read_drive
+xdrive1 phase wl1 sae1 vdd vss read_drive
 xdut1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl1
 + pchb vss vdd vss vss sae1 vss sao1 saob1 vdd vvdd vss rs_slice
 

@@ -53,7 +53,7 @@ def run_releases(where, macro, vectors):
     scale = rsbench.step_scale()
     window = rsbench.read_window(where.name)
     end = rsbench.test_end(where.name)
-    vectors = list(vectors) + [name for name in ("xr.sae", "xr.tmr") if name not in vectors]
+    vectors = list(vectors) + [name for name in ("xr.wlen", "xr.sae", "xr.tmr") if name not in vectors]
     waves_in = rsbench.pin_waves(macro, initial_pd=1)
     waves_in["PD"] = pd_points(macro, PHASES[0])
     tag = f"wake{len(macro.cycles)}"
@@ -63,7 +63,7 @@ def run_releases(where, macro, vectors):
     for phase in PHASES:
         waves = rsbench.read_single(where.folder / f"{tag}_{phase}.dat", vectors, macro.stop())
         rsbench.check_steps(waves[vectors[0]][0], macro.decisions(window, end), rsbench.DECISION_STEP, scale)
-        rsbench.check_bounded(macro, window, waves["xr.sae"], where.vdd, waves["xr.tmr"], end)
+        rsbench.check_bounded(macro, window, waves["xr.sae"], where.vdd, waves["xr.tmr"], end, wlen=waves["xr.wlen"])
         found[phase] = waves
     return found
 

@@ -220,3 +220,65 @@ W6.
      - Bitlines drawn wide enough for a 2 mV drop, estimated from the drawn width and length.
      - doc/slice_layout.md: 1.83 mV on each line at 0.6 mA from the drawn metal. Every macro
        bench, the function rows among them, simulates the extracted slice.
+
+Findings on the read and write pulses
+-------------------------------------
+
+The first macro held a read's row open until SAE and a write's until CLK fell, so every read
+swung a bitline by 1.4 to 1.7 V and the supply current missed its row on the extracted slice.
+A read pulse and a write pulse now bound the swing. One review of that change gave P1 to P5,
+and the screen bench's waveforms gave P6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An SAE chain started by the WLEN that the read pulse cuts sees only a runt pulse, so
+       SAE never fires and Q keeps the last word.
+     - serious
+     - The read pulse and SAE are taps of one chain of kit cells started by the access phase:
+       WLEN ends one buffer into the chain, SAE fires a delay cell and a buffer later, and the
+       write's row and WEN end at the third tap. The taps stay high to the end of the phase.
+     - ``access`` bench at every corner (wrong reads, SAE before its word line); rsbench
+       checks that WLEN and SAE rose inside each read's step-bounded window.
+   * - P2
+     - A supply-current target of 30 uA cannot be reached by pulses, because a write swings
+       one line of each column fully and the periphery draws about 2 pC a read.
+     - moderate
+     - Design target 43 uA. PCHB falls at the third tap once the row is down, which ends the
+       written line's float.
+     - ``power`` bench at tt, row supply_current, with write_charge_pc and read_charge_pc;
+       ``make powersplit`` for the split by block group (doc/power_split.md).
+   * - P3
+     - A pulse sized at the slowest corner misses the split at sf_cold.
+     - serious
+     - Pulse sized on the access bench at every corner. The least split is at fs_hot, not
+       sf_cold, and the largest at sf_cold.
+     - ``access`` bench, rows access_bl_split (every corner) and access_bl_split_max
+       (ff_hot); the crossing runs for ss at 1.98 V (doc/read_pulse.md).
+   * - P4
+     - The planted SAE fault can stop failing access_time once SAE sits at the row's close.
+     - serious
+     - The access bench counts a read as wrong when its split at SAE is under 100 mV or SAE
+       rises before its word line.
+     - ``faults`` check of the sign-off: tests/faults/sae_taps_wlen.patch at every corner of
+       access_time.
+   * - P5
+     - A model fitted to the first read would be off once the read changes.
+     - moderate
+     - The read and write pulses come before the model.
+     - The model is not built yet (signoff/pending).
+   * - P6
+     - PCHB rose with WD, so WDG's fast rise coupled the floating pairs 0.4 to 0.54 V above
+       VDD at the start of every test cycle.
+     - serious
+     - PCHB stays low until two delay cells after WD, TMR two cells later. After the pulse,
+       rs_wdref holds WDG at VDD again as soon as TMR falls.
+     - ``screen`` and ``function`` benches, rows screen_line_peak and function_line_peak
+       (VDD + 0.1 V). Still unmet, see signoff/pending.

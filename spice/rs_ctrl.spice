@@ -38,22 +38,32 @@ xtminv tm_q VSS VSS VDD VDD tm_n sky130_fd_sc_hd__inv_1
 xnormal access tm_n VSS VSS VDD VDD normal sky130_fd_sc_hd__and2_1
 xtest tm_q ce_q pd_n VSS VSS VDD VDD test sky130_fd_sc_hd__and3_1
 
-* WORD LINE ENABLE AND WRITE ENABLE
-xwlen normal sae_n VSS VSS VDD VDD WLEN sky130_fd_sc_hd__and2_2
-xwen normal we_q VSS VSS VDD VDD WEN sky130_fd_sc_hd__and2_4
+* READ AND WRITE PULSES
+* One chain from the access phase sets both pulses. A read's row closes one
+* buffer after the phase starts, and SAE fires a delay cell and a buffer
+* later, so it follows the row's close at every corner and the pair swings
+* only by the split that the amplifier needs. A write's row and WEN close at
+* the third tap. The chain is not cut by its own taps, so each tap stays high
+* to the end of the phase and needs no latch. The row pulse is a few hundred
+* picoseconds, so WLEN and the high predecode are strong gates that pass it
+* whole (on 1x gates it was lost at ff_hot).
+xread we_q normal VSS VSS VDD VDD read sky130_fd_sc_hd__and2b_1
+xpulse1 normal VSS VSS VDD VDD pulse1 sky130_fd_sc_hd__buf_2
+xpulse2 pulse1 VSS VSS VDD VDD pulse2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpulse3 pulse2 VSS VSS VDD VDD pulse3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xcut pulse1 read pulse3 VSS VSS VDD VDD cut sky130_fd_sc_hd__a21o_1
+xwlen cut normal VSS VSS VDD VDD WLEN sky130_fd_sc_hd__and2b_4
+xwen WLEN we_q VSS VSS VDD VDD WEN sky130_fd_sc_hd__and2_4
 
 * SENSE ENABLE
-* Three clkdlybuf4s50 stages from WLEN put SAE 1.2 ns after the word line at
-* tt and 1.9 ns at ss_cold. SAE latches through the o21a feedback and holds
-* until clock_late falls. WLEN is cut from the buffered SAE, so the row
-* closes only after the amplifiers have seen SAE rise.
-xread we_q normal VSS VSS VDD VDD read sky130_fd_sc_hd__and2b_1
-xchain1 WLEN VSS VSS VDD VDD chain1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xchain2 chain1 VSS VSS VDD VDD chain2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xchain3 chain2 VSS VSS VDD VDD chain3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xsaelatch chain3 sae_latch read VSS VSS VDD VDD sae_latch sky130_fd_sc_hd__o21a_1
-xsaebuf sae_latch VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
-xsaeinv SAE VSS VSS VDD VDD sae_n sky130_fd_sc_hd__inv_1
+xsaedly pulse2 VSS VSS VDD VDD sae_tap sky130_fd_sc_hd__buf_2
+xsaegate read sae_tap VSS VSS VDD VDD sae_int sky130_fd_sc_hd__and2_1
+xsaebuf sae_int VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
+
+* The precharge may start at the third tap, after SAE has risen and with WEN
+* closing, and WLREP keeps it off until the row is down. The amplifiers'
+* isolation devices are off while SAE is high, so the latch never sees it.
+xhold pulse3 normal VSS VSS VDD VDD access_hold sky130_fd_sc_hd__and2b_1
 
 * WORD LINE CLOSED DETECT
 * Skewed inverter. The 4 um NMOS against a 0.42/0.5 PMOS puts the trip at
@@ -84,8 +94,10 @@ xmwdn2 WD wd_n VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.
 xmwdp3 WD wd_n VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmwdn3 WD wd_n VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* TMR waits four delay cells after WD, so rs_wdref has WDG at VDD, and every
-* linked pair above the test window, before a row opens.
+* PCHB rises two delay cells after WD, once WDG is up, and TMR two cells
+* later, so rs_wdref has WDG at VDD, and every linked pair above the test
+* window, before a row opens. WDG's fast rise lifts floating pairs above VDD
+* through the followers' gates, so the precharge stays on while it rises.
 xwddly1 WD VSS VSS VDD VDD wd_delay1 sky130_fd_sc_hd__dlygate4sd3_1
 xwddly2 wd_delay1 VSS VSS VDD VDD wd_delay2 sky130_fd_sc_hd__dlygate4sd3_1
 xwddly3 wd_delay2 VSS VSS VDD VDD wd_delay3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -116,7 +128,8 @@ xtokf tok_clock VDD tok_reset_n VSS VSS VDD VDD tok_q sky130_fd_sc_hd__dfrtp_1
 xtokbuf tok_q VSS VSS VDD VDD TOK sky130_fd_sc_hd__buf_2
 
 * PRECHARGE
-* PCHB stays high while any row can be on, while the driven WD is above the
-* gate threshold, and while PD is set.
-xpch PD access wlrep_high WD VSS VSS VDD VDD PCHB sky130_fd_sc_hd__or4_4
+* PCHB stays high from the access phase until its hold tap, while any row can
+* be on, from two cells after WD rises to two cells after it falls, and while
+* PD is set.
+xpch PD access_hold wlrep_high wd_delay2 VSS VSS VDD VDD PCHB sky130_fd_sc_hd__or4_4
 .ends

@@ -22,10 +22,10 @@ xlo3 A1 A0 TMR VSS VSS VDD VDD lo3 sky130_fd_sc_hd__a21o_1
 * WLEN gates the normal path here, so an address change while WLEN and TMR
 * are low never reaches a word line. In a test, TMR opens the two groups
 * whose A3 matches.
-xhi0 WLEN a3n a2n TMR a3n VSS VSS VDD VDD hi0 sky130_fd_sc_hd__a32o_1
-xhi1 WLEN a3n A2 TMR a3n VSS VSS VDD VDD hi1 sky130_fd_sc_hd__a32o_1
-xhi2 WLEN A3 a2n TMR A3 VSS VSS VDD VDD hi2 sky130_fd_sc_hd__a32o_1
-xhi3 WLEN A3 A2 TMR A3 VSS VSS VDD VDD hi3 sky130_fd_sc_hd__a32o_1
+xhi0 WLEN a3n a2n TMR a3n VSS VSS VDD VDD hi0 sky130_fd_sc_hd__a32o_2
+xhi1 WLEN a3n A2 TMR a3n VSS VSS VDD VDD hi1 sky130_fd_sc_hd__a32o_2
+xhi2 WLEN A3 a2n TMR A3 VSS VSS VDD VDD hi2 sky130_fd_sc_hd__a32o_2
+xhi3 WLEN A3 A2 TMR A3 VSS VSS VDD VDD hi3 sky130_fd_sc_hd__a32o_2
 
 * ROW GATES
 xrow0 lo0 hi0 VSS VSS VDD VDD wlb0 sky130_fd_sc_hd__nand2_1
@@ -87,7 +87,7 @@ xmn15 WL15 wlb15 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 
 * in a normal access, and opens and closes on the high-predecode path alone.
 * In a test the real rows can close on either input, so the replica is never
 * the earlier one.
-xhirep WLEN VDD VDD TMR VDD VSS VSS VDD VDD hirep sky130_fd_sc_hd__a32o_1
+xhirep WLEN VDD VDD TMR VDD VSS VSS VDD VDD hirep sky130_fd_sc_hd__a32o_2
 xhifan1 VSS hirep VSS VSS VDD VDD hifan1 sky130_fd_sc_hd__nand2_1
 xhifan2 VSS hirep VSS VSS VDD VDD hifan2 sky130_fd_sc_hd__nand2_1
 xhifan3 VSS hirep VSS VSS VDD VDD hifan3 sky130_fd_sc_hd__nand2_1

@@ -131,10 +131,11 @@ def test_writes_need_no_step_bound():
 
 def test_read_window_per_corner_and_unknown_corner():
     low, high = rsbench.read_window("tt")
-    assert low < rsbench.SAE_DELAY["tt"] < high
-    assert high - low == pytest.approx(rsbench.SAE_BEFORE + rsbench.SAE_AFTER)
+    assert low < rsbench.WLEN_DELAY["tt"] < rsbench.SAE_DELAY["tt"] < high
+    assert low == pytest.approx(rsbench.WLEN_DELAY["tt"] - rsbench.WLEN_BEFORE)
+    assert high == pytest.approx(rsbench.SAE_DELAY["tt"] + rsbench.SAE_AFTER)
     low, high = rsbench.read_window("nocorner")
-    assert all(low < delay < high for delay in rsbench.SAE_DELAY.values())
+    assert all(low < delay < high for delay in list(rsbench.SAE_DELAY.values()) + list(rsbench.WLEN_DELAY.values()))
 
 
 def test_sae_outside_the_bounded_window_fails():
@@ -148,6 +149,19 @@ def test_sae_outside_the_bounded_window_fails():
     for delay in (1.5e-9, 4e-9):
         with pytest.raises(rsmeas.MeasureError):
             rsbench.check_bounded(macro, (2e-9, 3.5e-9), sae(delay), VDD)
+
+
+def test_word_line_enable_outside_the_bounded_window_fails():
+    macro = rsbench.Macro(cycles=[rsbench.Cycle(ce=1, addr=2), rsbench.Cycle()])
+    rise = macro.rise(0)
+
+    def edge(delay):
+        return [0.0, rise + delay, rise + delay + 50e-12, macro.stop()], [0.0, 0.0, VDD, VDD]
+
+    rsbench.check_bounded(macro, (2e-9, 3.5e-9), edge(3e-9), VDD, wlen=edge(2.2e-9))
+    with pytest.raises(rsbench.Unbounded) as caught:
+        rsbench.check_bounded(macro, (2e-9, 3.5e-9), edge(3e-9), VDD, wlen=edge(1.5e-9))
+    assert caught.value.cycles == [0]
 
 
 def view(text, tmp_path):

@@ -1302,7 +1302,7 @@ model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2070 0 1 {name=l_Mgo3nd lab=gob}
 C {devices/lab_pin.sym} 1980 2100 0 0 {name=l_Mgo3ng lab=go2}
-C {devices/lab_pin.sym} 2020 2130 0 1 {name=l_Mgo3ns lab=VSS}
+C {devices/lab_pin.sym} 2020 2130 0 1 {name=l_Mgo3ns lab=go3s}
 C {devices/lab_pin.sym} 2020 2100 0 1 {name=l_Mgo3nb lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 2100 0 0 {name=Mgo4p
 L=0.15
@@ -1338,6 +1338,41 @@ C {devices/lab_pin.sym} 2700 2070 0 1 {name=l_Mgo4nd lab=go}
 C {devices/lab_pin.sym} 2660 2100 0 0 {name=l_Mgo4ng lab=gob}
 C {devices/lab_pin.sym} 2700 2130 0 1 {name=l_Mgo4ns lab=VSS}
 C {devices/lab_pin.sym} 2700 2100 0 1 {name=l_Mgo4nb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3020 2100 0 0 {name=Mgo3q
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3040 2070 0 1 {name=l_Mgo3qd lab=gob}
+C {devices/lab_pin.sym} 3000 2100 0 0 {name=l_Mgo3qg lab=TMR}
+C {devices/lab_pin.sym} 3040 2130 0 1 {name=l_Mgo3qs lab=VDD}
+C {devices/lab_pin.sym} 3040 2100 0 1 {name=l_Mgo3qb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 2100 0 0 {name=Mgo3t
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3380 2070 0 1 {name=l_Mgo3td lab=go3s}
+C {devices/lab_pin.sym} 3340 2100 0 0 {name=l_Mgo3tg lab=TMR}
+C {devices/lab_pin.sym} 3380 2130 0 1 {name=l_Mgo3ts lab=VSS}
+C {devices/lab_pin.sym} 3380 2100 0 1 {name=l_Mgo3tb lab=VSS}
+T {NAND of go2 and TMR: the ramp runs only while TMR is high, and WDG is held at VDD again as soon as TMR falls, so the pairs rising after the pulse cannot couple it above VDD} 3000 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2360 0 0 {name=Mstp1
 L=0.15
 W=2

@@ -18,7 +18,7 @@ built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells.
    +----v-----------------+   +--v-------------------------v--+
    | rs_ctrl              |   | rs_header                     |
    | input flops, phases, |<--| PMOS header, diode-stack      |
-   | SAE chain, WD timing,| VGOOD clamp from VSS, trim,     |
+   | pulse chain, WD time,| VGOOD clamp from VSS, trim,     |
    | test pulse end, TOK  |   | VVDD-good flag                |
    +--+-----------+----+--+   +---------------+---------------+
       |AL,WLEN,TMR ^    ^ FROZEN  --> RDY, TOK | VVDD

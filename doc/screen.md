@@ -22,8 +22,8 @@ The replica column has eight cells on VVDD, each made of eight copies of every r
 | reset | eight 1/0.15 NMOS per cell, gate WDB | rewrites 5/3 (rows 0 to 4 hold 0) while WD is low |
 | precharge | 4/0.15 PMOS per line, gate replica word line | holds the replica pair at VDD until its row opens |
 | word line driver | 1/0.5 and 6/3 inverters from TMR | opens the eight replica rows with the array rows |
-| ramp release | two 0.42/4 inverters after TMR | starts the ramp about 2 ns after the rows open |
-| start pull-up | 160/0.15 PMOS, through a NAND of WD and the release | holds WDG at VDD from WD until the ramp starts |
+| ramp release | two 0.42/4 inverters after TMR, and a NAND with TMR | starts the ramp about 2 ns after the rows open and ends it as soon as TMR falls |
+| start pull-up | 160/0.15 PMOS, through a NAND of WD and the release | holds WDG at VDD from WD until the ramp starts, and again from TMR's fall until WD falls |
 | rest pull-down | 2/0.15 NMOS, gate WDB | WDG at VSS outside a test |
 | ramp | 1/0.15 stop, 1/0.15 run, 0.42/4 source in series | discharges WDG; the stop switch sits next to WDG |
 | detector | inverter on the weak cell's q (trip near 1 V), two inverters after it | FROZEN, and frozen_n to the stop switch |
@@ -89,6 +89,18 @@ screen_line_peak misses at both corners, as expected while the pairs float when 
 The function bench at tt on the same commit (`signoff sim -j 1 --out build/lp/function_tt signoff/retsnap.toml function --corner tt`, 1896 CPU seconds, 15212 time points) gave line_peak_v 2.2262 V and line_peak_mv 426.2 on the replica BL, 0.44 ns after WD rises in the 5/3 test cycle. Both test cycles lift every array pair to 2.180 V, above VDD + 0.1 V for 2.9 ns, and the replica pair to 2.226 V. WDG reaches 1.941 V after each pulse and stays above VDD + 0.1 V for 10.4 ns. Outside the test cycles no bitline goes above 1.833 V.
 
 The screen bench at ss_cold, sf_cold and fs_hot and the function bench at every corner but tt were not run.
+
+PCHB now stays low until two delay cells after WD, so the precharge is on while WDG rises, and rs_wdref holds WDG at VDD again as soon as TMR falls. The screen bench on the working tree of that change (`signoff sim -j 1 signoff/retsnap.toml screen --corner CORNER`, extracted column slice) kept every other figure (level position 43.8, 61.1, 80.0, 52.8 and 50.2% at tt, ss_cold, ff_hot, sf_cold and fs_hot, no nominal flip, TOK as before), and gave these peaks:
+
+| Corner | line_peak_mv (100 or less) | xcol and x0 pairs (V) | Replica pair (V) | WDG (V) |
+|---|---|---|---|---|
+| tt, 1.80 V | 445.4 | 2.01, 2.05 | 2.25 | 1.84 |
+| ff_hot, 1.98 V | 545.0 | 2.23, 2.27 | 2.53 | 2.03 |
+| ss_cold, 1.62 V | 353.5 | 1.80, 1.82 | 1.97 | 1.65 |
+| sf_cold, 1.62 V | 398.8 | 1.82, 1.84 | 2.02 | 1.64 |
+| fs_hot, 1.62 V | 371.5 | 1.81, 1.83 | 1.99 | 1.77 |
+
+WDG stays within VDD + 0.1 V at four corners but reaches VDD + 0.15 V at fs_hot, where it was not traced further, and the array pairs rise 0.2 to 0.25 V less than before at tt and ff_hot. The replica pair, whose own 4 um precharge is small against eight 60 um followers on each line, still reaches 0.35 to 0.55 V above VDD, and the array pairs 0.18 to 0.29 V, so screen_line_peak stays in signoff/pending. The precharge is on but cannot hold a line against WDG's 0.5 ns rise through the followers' gates. A slower start of WDG, within the two delay cells before PCHB rises, and a replica precharge scaled with the rest of the replica column are the next tries.
 
 ## Mismatch
 

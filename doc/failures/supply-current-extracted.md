@@ -58,3 +58,7 @@ With the write ended by the copy of the chain, the power bench would be 3.2 uA o
 - The followers' drains (60 um on each line) and the bitline wiring are still above the 40 fF budget of the whole line, and a full-swing bitline at that capacitance costs most of the limit on its own.
 - rs_ctrl draws 10.1 uA with the extracted slice. PCHB, SAE and WEN drive gate lines in every slice, whose wiring the extraction added, but the current inside rs_ctrl was not split further.
 - Gating the sense amplifier's inner inverters with SAE now saves little, since in a write their input leaves mid-rail when the precharge starts, about 2.7 ns after WLEN at tt.
+
+## With the read and write pulses
+
+The read and write pulses of the plan went into rs_ctrl (doc/read_pulse.md). A read now opens its row for 0.19 to 0.52 ns and swings the low line by 0.22 to 0.72 V over the corners, and a write ends at the chain's third tap, with the precharge started once the row is down. The power bench gave 49.7 uA at tt (`signoff sim -j 1 signoff/retsnap.toml power --corner tt`, extracted slice and kit cells, working tree of the change), against 66.55 uA before, with 5.57 pC drawn in a write cycle and 4.39 pC in a read cycle (6.89 and 6.42 pC before). The row is met by 0.3 uA. The plan's design target of 43 uA is not reached: the written line still swings fully, and rs_ctrl and rs_dio draw about 22 uA between them, which the plan leaves to clock gating of both.

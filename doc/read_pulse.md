@@ -1,0 +1,45 @@
+# Read and write pulses
+
+A read opens its row for a short pulse and a write for a longer one, both set by one chain of kit cells in rs_ctrl that starts with the access phase (`normal`). The chain is buf_2, clkdlybuf4s50, clkdlybuf4s50, and its taps stay high to the end of the phase.
+
+| Tap | Cell after the phase | Read | Write |
+|---|---|---|---|
+| pulse1, with the read signal | buf_2 | cuts WLEN (a21o into the and2b_4 that drives WLEN) | |
+| pulse2 and a buf_2 | clkdlybuf4s50 | SAE (and2 with the read signal, buf_8) | |
+| pulse3 | clkdlybuf4s50 | releases the precharge hold | cuts WLEN, and with it WEN, and releases the precharge hold |
+
+WEN is WLEN and the latched WE, so it closes with the row. PCHB, which keeps the precharge off, stays high while the hold is set, while WLREP shows a row open, from two delay cells after WD rises to two after it falls, and while PD is set. The read's row pulse is a few hundred picoseconds, so WLEN is an and2b_4 and the high predecode of rs_rowdec is a32o_2. On 1x gates the pulse was lost at ff_hot (doc/failures/read-pulse-lost-in-decoder.md).
+
+## Timing at each corner
+
+Scratch copies of the access bench's deck at each corner, with the final rs_ctrl and a 20 ps step over every access (the deck builder of `benches/access.py`, extracted slice and extracted kit cells). Times are from the clock's rising edge at VDD/2, except where a level is given.
+
+| Corner | Read row open (ns) | Row width (ps) | Row below 0.2 V to SAE at 0.2 V (ps) | Split at SAE (mV) | WL to SAO (ns) | Write row open (ns) | Written cell crosses (ns after WL, share of the pulse) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.38 to 2.66 | 270 to 283 | 143 | 424 to 445 | 0.95 | 2.38 to 3.69 | 0.31, 0.24 |
+| ss_cold | 3.41 to 3.93 | 512 to 520 | 281 | 570 to 572 | 1.65 | 3.42 to 5.63 | 0.49, 0.22 |
+| ff_hot | 1.75 to 1.95 | 194 to 200 | 85 | 421 to 436 | 0.69 | 1.76 to 2.71 | 0.24, 0.26 |
+| sf_cold | 3.36 to 3.81 | 440 to 449 | 270 | 710 to 718 | 1.47 | 3.37 to 5.39 | 0.39, 0.19 |
+| fs_hot | 2.95 to 3.23 | 273 to 276 | 218 | 223 to 224 | 1.11 | 2.96 to 4.49 | 0.43, 0.28 |
+
+SAE reaches VDD/2 0.29 to 0.62 ns after the row is below 0.2 V. In every cycle PCHB rises 0.09 to 0.21 ns before the row opens. In a read it falls 0.5 to 1.4 ns after SAE, and in a write 0.9 to 2.2 ns after WEN has closed, once WLREP is below 0.2 V. The crossing is that of bit 0 in whichever of the two writes changed its cell (the other wrote the value the cell already held), without mismatch. The write-pulse bench (`write_pulse`) takes it with the kit's mismatch on one column at sf_cold.
+
+## The spread of the split
+
+The split at SAE runs from 223 mV at fs_hot to 718 mV at sf_cold in the decks above, 3.2 times, although the plan expected sf_cold to be the corner of least split. The row pulse set by kit cells is 1.6 times longer at sf_cold than at fs_hot, and the cell's read current, which takes the low line down at about 1.6 V/ns at sf_cold and 0.8 V/ns at fs_hot, is twice as large there, so both move the split the same way. The plan's window of 130 to 500 mV is 3.85 times wide. The fastest corner, ff_hot, splits 436 mV at most, under 500. At ss with 1.98 V and 0 C, a crossing corner, the access bench gave 537 to 553 mV with the final read path (`signoff sim benches/crossings/crossings.toml access --corner ss_cold_high`, with the SAE buffer and the hold still on a fourth tap, which do not touch a read's row).
+
+Besides the kept cut, four others were tried (`signoff sim signoff/retsnap.toml access --corner C` at each corner and the crossing command above, extracted slice):
+
+| Cut of WLEN | Least split (fs_hot, mV) | ff_hot (mV) | sf_cold (mV) | ss at 1.98 V (mV) |
+|---|---|---|---|---|
+| a21o of the buf_2 tap and the read signal, kept | 218 | 434 | 712 | 556 |
+| a21o of the buf_2 tap and the inverse of WE | 120 | 328 | 601 | 462 |
+| or2 of a NOR of the phase and WE | 79 at most, reads wrong | 294 | 712 | 460 |
+| kept cut, read signal on and2b_2 | 254 | | | 571 |
+| kept cut, WLEN on and2b_2 | 225 | | | 603 |
+
+The second cut meets 500 mV at ss with 1.98 V but leaves 120 mV at fs_hot, under the 130 mV that 100 mV and six sigma of the amplifier's offset need with margin, so the first was kept and the crossing corner stands in signoff/pending. A pulse that tracks the cell's read current, such as a replica bitline, would narrow the spread, and it would change how a read ends, so the plan needs a review first.
+
+## Write pulse with mismatch
+
+The `write_pulse` bench drives one extracted column from rs_ctrl, rs_rowdec and one rs_dio, with the other fifteen columns' load on the shared lines measured on one column, and writes a 1 over a 0 and a 0 over a 1 in row 15, the row farthest from the write driver. Over five fixed-seed mismatch samples at sf_cold, 1.62 V (`signoff sim -j 1 signoff/retsnap.toml write_pulse --corner sf_cold`, working tree of the change), the row was open for 1.93 to 2.03 ns and the cell crossed over 0.42 to 0.44 ns after its word line rose, 0.21 to 0.22 of the pulse, against the plan's half. No write failed.
