@@ -95,6 +95,25 @@ and over the 30-minute wall-time aim, and on two cores it would run for over fou
 so the two-core run (`taskset -c 0,1 .ci/run`) was not made. The section "Where the time goes"
 below shows why the function bench alone needs about 125 CPU minutes over five corners.
 
+## Clean-clone run of commit 9911875
+
+`.ci/run` on a clean clone of commit 9911875 (2026-12-24, 8 cores, `make signoff` with six
+jobs at once, nothing else on the machine) passed: 114 tests, SIGNOFF OPEN for retsnap.toml
+with exactly the rows of signoff/pending failing, and SIGNOFF PASS for rs_slice.toml. The
+sign-off took 4075 s of wall time, 3729 s of it in the macro's spec group. By the run folders'
+times it used about 359 CPU minutes: function 195, wakeup 41, retention 36, startup 25,
+access 15, screen 10, hold 6, detect75 5, snm 5, power 4, write_pulse 4, sa_offset 4,
+replica 2, and 7 in the two faults. The longest run was the function bench at sf_cold, 41
+minutes.
+
+This commit brought the read and write pulses (doc/read_pulse.md). A read's step-bounded
+window now runs from 0.2 ns before WLEN to 0.5 ns after SAE, 1.3 to 2.2 ns against 0.8 ns
+before, and the write_pulse bench is new (five samples at sf_cold). The function bench took
+195 minutes here against 275 in the run of 64fa44e, but the runs were made on machines of
+unknown relative speed, so this does not show that the bench became cheaper. The sign-off is
+still over the 150-minute CPU aim, and a machine with two cores would take about 180 minutes
+at this rate, so the two-core run was not made.
+
 ## Attempts
 
 - Step-bound corners spaced 1.8 times the bound, and the wake-up bench on eight cycles (commit c468a83): screen bench 45 to 22 minutes, total about 410.

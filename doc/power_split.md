@@ -11,7 +11,7 @@ of a write or a read cycle is the mean over the two cycles of that kind, from on
 the next. The run fails when the groups do not add up to the supplies' own current within 0.1%,
 or when a read returns the wrong word.
 
-## Split at tt
+## Split at tt before the pulses
 
 Run: `make powersplit` (`signoff sim -j 1 --out build/powersplit benches/powersplit/powersplit.toml
 power_split --corner tt`) at commit cafc885, with the extracted column slice and the kit cells
@@ -32,7 +32,24 @@ falls.
 The sum is the 66.55 uA that the power bench prints for the same design, and its write and
 read charges are the bench's `write_charge_pc` and `read_charge_pc`.
 
-## Notes
+## Split at tt with the read and write pulses
+
+Run: `make powersplit` on commit 9911875, in which a read's row is open for a pulse of a few hundred picoseconds and a write's row and WEN close at the third tap of the same chain (doc/read_pulse.md), extracted slice and kit cells.
+
+| Blocks | Current (uA) | Write cycle (pC) | Read cycle (pC) |
+|---|---|---|---|
+| 16 slices | 24.61 | 3.319 | 1.598 |
+| rs_ctrl | 13.14 | 1.107 | 1.517 |
+| 16 rs_dio | 8.41 | 0.697 | 1.000 |
+| rs_rowdec | 2.85 | 0.307 | 0.266 |
+| rs_header (VDD pin) | 0.03 | 0.003 | 0.003 |
+| rs_wdref (VDD pin) | 0.02 | 0.002 | 0.002 |
+| VDDM (header and array) | 0.65 | 0.131 | 0.001 |
+| Sum | 49.71 | 5.565 | 4.386 |
+
+The slices' read charge fell from 3.65 to 1.60 pC and their write charge from 4.70 to 3.32 pC, close to the 3.20 pC of the scratch write ended by the chain. rs_ctrl and rs_dio now draw 21.5 uA of the 49.7, and the written line's full swing most of the slices' 3.32 pC, which is what stands between this design and the plan's 43 uA target.
+
+## Notes on the split before the pulses
 
 - The slices draw 63% of the current, and more in a write (4.70 pC) than in a read (3.65 pC).
   The scratch version with the write ended by the SAE chain, in the failure note "Supply current

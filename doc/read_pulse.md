@@ -42,4 +42,8 @@ The second cut meets 500 mV at ss with 1.98 V but leaves 120 mV at fs_hot, under
 
 ## Write pulse with mismatch
 
-The `write_pulse` bench drives one extracted column from rs_ctrl, rs_rowdec and one rs_dio, with the other fifteen columns' load on the shared lines measured on one column, and writes a 1 over a 0 and a 0 over a 1 in row 15, the row farthest from the write driver. Over five fixed-seed mismatch samples at sf_cold, 1.62 V (`signoff sim -j 1 signoff/retsnap.toml write_pulse --corner sf_cold`, working tree of the change), the row was open for 1.93 to 2.03 ns and the cell crossed over 0.42 to 0.44 ns after its word line rose, 0.21 to 0.22 of the pulse, against the plan's half. No write failed.
+The `write_pulse` bench drives one extracted column from rs_ctrl, rs_rowdec and one rs_dio, with the other fifteen columns' load on the shared lines measured on one column, and writes a 1 over a 0 and a 0 over a 1 in row 15, the row farthest from the write driver. Over five fixed-seed mismatch samples at sf_cold, 1.62 V (`signoff sim -j 1 signoff/retsnap.toml write_pulse --corner sf_cold` on the circuit of commit 9911875, and the same figures in the CI run of that commit), the row was open for 1.93 to 2.03 ns and the cell crossed over 0.42 to 0.44 ns after its word line rose, 0.21 to 0.22 of the pulse, against the plan's half. No write failed.
+
+## Whole macro
+
+The function bench ran at all five corners on the working tree of the change (the circuit of commit 9911875), one run a corner side by side (`signoff sim -j 1 signoff/retsnap.toml function --corner C`, extracted slice and kit cells): no errors in 86 checks, the bridged cell flagged at 5/3 and kept at 3/5, and no nominal cell flipped, at every corner. The planted SAE fault (tests/faults/sae_taps_wlen.patch, applied to a copy) gave 32 wrong reads and an access time of 1000 ns at tt and at ff_hot, because SAE rose before its word line, and in the CI run of 9911875 it failed access_time at every corner with 32 or 33 wrong reads. With every step bound halved (`RETSNAP_STEP=0.5`) the access bench at sf_cold gave 1.468 ns and a split of 696 to 698 mV on commit 9911875's circuit, against 1.466 ns and 696 to 699 mV with the normal bound in the CI run of that commit. The function and power benches and the other corners of the step check were not run with halved bounds.

@@ -61,4 +61,4 @@ With the write ended by the copy of the chain, the power bench would be 3.2 uA o
 
 ## With the read and write pulses
 
-The read and write pulses of the plan went into rs_ctrl (doc/read_pulse.md). A read now opens its row for 0.19 to 0.52 ns and swings the low line by 0.22 to 0.72 V over the corners, and a write ends at the chain's third tap, with the precharge started once the row is down. The power bench gave 49.7 uA at tt (`signoff sim -j 1 signoff/retsnap.toml power --corner tt`, extracted slice and kit cells, working tree of the change), against 66.55 uA before, with 5.57 pC drawn in a write cycle and 4.39 pC in a read cycle (6.89 and 6.42 pC before). The row is met by 0.3 uA. The plan's design target of 43 uA is not reached: the written line still swings fully, and rs_ctrl and rs_dio draw about 22 uA between them, which the plan leaves to clock gating of both.
+The read and write pulses of the plan went into rs_ctrl (doc/read_pulse.md). A read now opens its row for 0.19 to 0.52 ns and swings the low line by 0.22 to 0.72 V over the corners, and a write ends at the chain's third tap, with the precharge started once the row is down. The power bench gave 49.7 uA at tt (`signoff sim -j 1 signoff/retsnap.toml power --corner tt`, extracted slice and kit cells, on the circuit of commit 9911875, and 49.71 uA in the CI run of that commit), against 66.55 uA before, with 5.57 pC drawn in a write cycle and 4.39 pC in a read cycle (6.89 and 6.42 pC before). The row is met by 0.3 uA. The plan's design target of 43 uA is not reached: the written line still swings fully, and rs_ctrl and rs_dio draw about 22 uA between them, which the plan leaves to clock gating of both.
