@@ -218,6 +218,16 @@ def counted(value, expected_checks, made_checks):
 
 # CURRENT
 
+def _summed(time, currents, start, stop):
+    """Time and the sum of the supply currents, for a window that must lie inside the run."""
+    if not currents:
+        raise MeasureError("no supply current was given")
+    time = np.asarray(time, float)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError("the current window lies outside the run")
+    return time, np.sum([np.asarray(one, float) for one in currents], axis=0)
+
+
 def average_current(time, currents, period, start, cycles):
     """Time average of the sum of supply currents over whole cycles from start.
 
@@ -226,13 +236,8 @@ def average_current(time, currents, period, start, cycles):
     """
     if not isinstance(cycles, int) or cycles < 1:
         raise MeasureError("the window needs a whole number of cycles, one or more")
-    if not currents:
-        raise MeasureError("no supply current was given")
-    time = np.asarray(time, float)
     stop = start + cycles * period
-    if start < time[0] or stop > time[-1] * (1 + 1e-9):
-        raise MeasureError("the averaging window lies outside the run")
-    total = np.sum([np.asarray(one, float) for one in currents], axis=0)
+    time, total = _summed(time, currents, start, stop)
     grid = np.linspace(start, stop, 2000 * cycles + 1)
     sampled = np.interp(grid, time, total)
     return float(np.trapezoid(sampled, grid) / (stop - start))
@@ -242,14 +247,9 @@ def charge(time, currents, start, stop):
     """Charge drawn from the supplies from start to stop (C), the sum of the currents integrated.
 
     currents is a list of arrays of current drawn from each supply (A, positive into the circuit)."""
-    if not currents:
-        raise MeasureError("no supply current was given")
     if not stop > start:
         raise MeasureError("the charge window is empty")
-    time = np.asarray(time, float)
-    if start < time[0] or stop > time[-1] * (1 + 1e-9):
-        raise MeasureError("the charge window lies outside the run")
-    total = np.sum([np.asarray(one, float) for one in currents], axis=0)
+    time, total = _summed(time, currents, start, stop)
     grid = np.linspace(start, stop, 2001)
     # The grid alone can step over a spike of a few ps, so the run's own points are added.
     inside = time[(time > start) & (time < stop)]

@@ -1372,7 +1372,7 @@ C {devices/lab_pin.sym} 3380 2070 0 1 {name=l_Mgo3td lab=go3s}
 C {devices/lab_pin.sym} 3340 2100 0 0 {name=l_Mgo3tg lab=TMR}
 C {devices/lab_pin.sym} 3380 2130 0 1 {name=l_Mgo3ts lab=VSS}
 C {devices/lab_pin.sym} 3380 2100 0 1 {name=l_Mgo3tb lab=VSS}
-T {NAND of go2 and TMR: the ramp runs only while TMR is high, and WDG is held at VDD again as soon as TMR falls, so the pairs rising after the pulse cannot couple it above VDD} 3000 2160 0 0 0.2 0.2 {}
+T {NAND of go2 and TMR: the ramp runs only while TMR is high, and the start pull-up holds WDG at VDD again from TMR's fall while WD is high, against the pairs rising after the pulse} 3000 2160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2360 0 0 {name=Mstp1
 L=0.15
 W=2

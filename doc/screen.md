@@ -100,7 +100,7 @@ PCHB now stays low until two delay cells after WD, so the precharge is on while 
 | sf_cold, 1.62 V | 398.8 | 1.82, 1.84 | 2.02 | 1.64 |
 | fs_hot, 1.62 V | 371.5 | 1.81, 1.83 | 1.99 | 1.77 |
 
-WDG stays within VDD + 0.1 V at four corners but reaches VDD + 0.15 V at fs_hot, where it was not traced further, and the array pairs rise 0.2 to 0.25 V less than before at tt and ff_hot. The replica pair, whose own 4 um precharge is small against eight 60 um followers on each line, still reaches 0.35 to 0.55 V above VDD, and the array pairs 0.18 to 0.29 V, so screen_line_peak stays in signoff/pending. The precharge is on but cannot hold a line against WDG's 0.5 ns rise through the followers' gates. A slower start of WDG, within the two delay cells before PCHB rises, and a replica precharge scaled with the rest of the replica column are the next tries.
+WDG stays within VDD + 0.1 V at four corners but reaches VDD + 0.15 V at fs_hot, 0.7 ns after TMR falls at the clock's fall in the test cycle with the short clock-high time (CI run of commit 9911875, screen53 at fs_hot), so the hold after the pulse does not cover a pulse cut by CLK there, and the array pairs rise 0.2 to 0.25 V less than before at tt and ff_hot. The replica pair, whose own 4 um precharge is small against eight 60 um followers on each line, still reaches 0.35 to 0.55 V above VDD, and the array pairs 0.18 to 0.29 V, so screen_line_peak stays in signoff/pending. The precharge is on but cannot hold a line against WDG's 0.5 ns rise through the followers' gates. A slower start of WDG, within the two delay cells before PCHB rises, and a replica precharge scaled with the rest of the replica column are the next tries.
 
 ## Mismatch
 
