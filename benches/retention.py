@@ -1,4 +1,4 @@
-"""Retention current of header and array at the default code, and the settled level at every code."""
+"""Retention current of header, array and replica column at the default code, and the settled level at every code."""
 
 import functools
 import math
@@ -55,6 +55,7 @@ def main():
     rsbench.figure("vvdd_ret_v", point.vvdd)
     rsbench.figure("vvdd_slope_mv_per_ms", point.slope)
     rsbench.figure("i_ret_na", 1e9 * point.current if point.ok else 1e6)
+    rsbench.figure("i_ret_wdref_na", 1e9 * point.drawn["vwdref"])
     if point.undecided:
         raise rsmeas.MeasureError(f"code {DEFAULT}: the operating point left cells metastable")
 

@@ -521,7 +521,8 @@ def cell_vectors(where=None):
 def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=False, klu=False):
     """Header and 16 slices as in power-down: bitlines floating, every control at its power-down level.
 
-    The header's own VDD is fed from vhdr, so the retention current is I(vvddm) + I(vhdr). With
+    The header's own VDD is fed from vhdr and rs_wdref's from vwdref, so the retention current of
+    array, replica column and header is I(vvddm) + I(vhdr) + I(vwdref). With
     ramp, every supply rises from 0 over that many seconds and PD follows the supply. With
     mismatch, the kit's mismatch is switched on with the seed of signoff's header, and every
     deck built here draws the same devices because the instances keep one order. KLU serves the
@@ -538,7 +539,8 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=F
     lines = [includes(where, ["rs_slice"])] + ([".option klu"] if klu else [])
     if mismatch:
         lines.append(".param mc_mm_switch=1")
-    lines += [supply("vvddm", "vddm"), supply("vhdr", "vddh"), supply("vvdd", "vdd"), supply("vdrv", "vdrv")]
+    lines += [supply("vvddm", "vddm"), supply("vhdr", "vddh"), supply("vwdref", "vddref"), supply("vvdd", "vdd"),
+              supply("vdrv", "vdrv")]
     levels = {"pd": 1, "pchb": 1, "wd": 0, "wdb": 1, "tmr": 0, "wen": 0, "sae": 0, "din": 0, "wl": 0}
     levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(3)}
     for name, level in levels.items():
@@ -550,7 +552,7 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=F
         lines.append(f"xb_{name} s_{name} 0 0 vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
     lines.append("xhdr vddm vvdd pd trim0 trim1 trim2 rdy vddh 0 rs_header")
     # The replica column sits on VVDD too, and its reset holds WDG at VSS while WD is low.
-    lines.append("xref wd wdb tmr wdg frozen vdd vvdd 0 rs_wdref")
+    lines.append("xref wd wdb tmr wdg frozen vddref vvdd 0 rs_wdref")
     wl = " ".join(["wl"] * ROWS)
     for bit in range(WIDTH):
         lines.append(f"xs{bit} {wl} pchb wd wdb wdg wen sae din sao{bit} saob{bit} vdd vvdd 0 rs_slice")
@@ -600,6 +602,11 @@ class Settled:
     undecided: int                          # cells whose nodes end less than 0.1 V apart
     text: str                               # the run's log
     ok: bool                                # settled below 1 mV/ms with every cell decided
+    drawn: dict = field(default_factory=dict)   # current of each supply in RETENTION_SUPPLIES, A
+
+
+# Supplies of the retention current: the array's VDDM, the header's own VDD and rs_wdref's VDD.
+RETENTION_SUPPLIES = ("vvddm", "vhdr", "vwdref")
 
 
 # Notes that ngspice prints when Newton from the nodesets failed and it stepped gmin or sources.
@@ -642,16 +649,28 @@ def settled_array(where, trim=0b100, tag="settle", stop=100e-6, mismatch=False, 
     """
     # Only VVDD, the supplies and the cells are kept: the control lines that read the cells
     # look each vector up by name, which took 23 s at tt with every node of the array saved.
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save v(vvdd) i(vvddm) i(vhdr) {cell_vectors(where)}",
-               f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 20:.4g}", f"wrdata {tag}.dat v(vvdd) i(vvddm) i(vhdr)"]
+    currents = " ".join(f"i({name})" for name in RETENTION_SUPPLIES)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"save v(vvdd) {currents} {cell_vectors(where)}",
+               f"tran {stop / 200:.4g} {stop:.4g} 0 {stop / 20:.4g}", f"wrdata {tag}.dat v(vvdd) {currents}"]
     control += undecided_lines(where) + list(probes) + ["quit", ".endc"]
     text = power_down_run(where, trim, tag, control, mismatch, words, holds)
-    waves = read_single(where.folder / f"{tag}.dat", ["vvdd", "ivddm", "ivhdr"], stop)
+    waves = read_single(where.folder / f"{tag}.dat", ["vvdd"] + list(RETENTION_SUPPLIES), stop)
     time, vvdd = waves["vvdd"]
     steady, slope = rsmeas.settled(time, vvdd, stop / 2, 1.0)
     undecided = read_undecided(text)
-    current = -(waves["ivddm"][1][-1] + waves["ivhdr"][1][-1])
-    return Settled(vvdd[0], vvdd[-1], current, slope, undecided, text, steady and undecided == 0)
+    drawn = supply_draw(waves)
+    return Settled(vvdd[0], vvdd[-1], sum(drawn.values()), slope, undecided, text, steady and undecided == 0, drawn)
+
+
+def supply_draw(waves):
+    """Current drawn from each retention supply at the end of a run, A. ngspice counts a source's
+    current into its positive node, so a supply that delivers current reads negative."""
+    drawn = {}
+    for name in RETENTION_SUPPLIES:
+        if name not in waves or not waves[name][1]:
+            raise rsmeas.MeasureError(f"the run holds no current of {name}")
+        drawn[name] = -waves[name][1][-1]
+    return drawn
 
 
 def _node(where, bit, row, node):

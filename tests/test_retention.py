@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import retention  # noqa: E402
+import rsbench  # noqa: E402
 import rsmeas  # noqa: E402
 
 
@@ -30,3 +31,17 @@ def test_first_try_takes_an_operating_point_and_the_held_repeat_a_transient():
     assert not any("[last]" in line or "time" in line for line in plain)
     assert "tran 1n 2n" in held and "let last = length(time) - 1" in held
     assert plain[-3] == held[-3] == "print undecided"
+
+
+def test_retention_current_sums_every_supply_with_its_sign():
+    waves = {"vvddm": ([0, 1], [-1e-6, -2e-7]), "vhdr": ([0, 1], [0, -3e-8]), "vwdref": ([0, 1], [-5e-6, -4e-9])}
+    drawn = rsbench.supply_draw(waves)
+    assert drawn == pytest.approx({"vvddm": 2e-7, "vhdr": 3e-8, "vwdref": 4e-9})
+    assert sum(drawn.values()) == pytest.approx(2.34e-7)
+
+
+def test_retention_current_without_the_reference_supply_fails():
+    for waves in [{"vvddm": ([0, 1], [0, -2e-7]), "vhdr": ([0, 1], [0, -3e-8])},
+                  {"vvddm": ([0, 1], [0, -2e-7]), "vhdr": ([0, 1], [0, -3e-8]), "vwdref": ([], [])}]:
+        with pytest.raises(rsmeas.MeasureError, match="vwdref"):
+            rsbench.supply_draw(waves)
