@@ -27,11 +27,9 @@ SAE_DELAY = {"tt": 3.10e-9, "ss_cold": 4.80e-9, "ff_hot": 2.30e-9, "sf_cold": 4.
 WLEN_BEFORE, SAE_AFTER = 0.2e-9, 0.5e-9
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
 # screens of the function bench (test_end_ns), which end later than those of the screen bench.
-# Retaken with the kit cells extracted, which end the pulse 1.4 to 3.6 ns later than the plain
-# cells did.
 # The step bound covers the pulse up to 5 ns after it, and every run checks that TMR fell
 # inside; another corner gets the whole clock-high time.
-TEST_END = {"tt": 52.4e-9, "ss_cold": 57.6e-9, "ff_hot": 54.5e-9, "sf_cold": 35.5e-9, "fs_hot": 108.7e-9}
+TEST_END = {"tt": 55.9e-9, "ss_cold": 61.8e-9, "ff_hot": 57.8e-9, "sf_cold": 38.6e-9, "fs_hot": 114.1e-9}
 TEST_AFTER = 5e-9
 
 

@@ -38,7 +38,7 @@ PULSE_STEP = 40e-12                         # test pulses, finer than the macro'
 # runs (clock_high_min_ns), which end it 1.5 to 11 ns before the function bench does. The step
 # bound covers the pulse up to PULSE_AFTER past it, and every run checks that TMR fell and every
 # saved cell flipped inside the bound. Another corner takes the function bench's span.
-PULSE_END = {"tt": 48.3e-9, "ss_cold": 52.9e-9, "ff_hot": 49.2e-9, "sf_cold": 34.0e-9, "fs_hot": 98.1e-9}
+PULSE_END = {"tt": 51.3e-9, "ss_cold": 57.1e-9, "ff_hot": 52.7e-9, "sf_cold": 37.0e-9, "fs_hot": 103.4e-9}
 PULSE_AFTER = 2e-9
 # Both bitlines of the bridged slice, of the nominal column that stands for the other 15 and of
 # the replica column, and WDG, whose copy on x0 is the same node behind a 0 V sense source.

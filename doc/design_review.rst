@@ -161,7 +161,7 @@ Findings on the weak-detect reference
 The follower-set test level of the first macro met the screen at tt and ss_cold only, so the
 level is now referenced to a replica column (rs_wdref) and the holders take their strength
 from the shared line WDG. One review of the whole design with that change in it gave W1 to
-W6.
+W6, and the retention bench gave W7.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +220,12 @@ W6.
      - Bitlines drawn wide enough for a 2 mV drop, estimated from the drawn width and length.
      - doc/slice_layout.md: 1.83 mV on each line at 0.6 mA from the drawn metal. Every macro
        bench, the function rows among them, simulates the extracted slice.
+   * - W7
+     - The freeze detector, on VDD and gated by the replica's q6 at VVDD, drew 7 to 27 uA in
+       power-down.
+     - serious
+     - Detector pull-up cut by a PMOS on WDB. Idle-off PMOS 0.18 um or longer.
+     - ``retention`` bench counts rs_wdref's VDD current.
 
 Findings on the read and write pulses
 -------------------------------------

@@ -1166,15 +1166,15 @@ C {devices/lab_pin.sym} 1300 1840 0 0 {name=l_Mwling lab=TMR}
 C {devices/lab_pin.sym} 1340 1870 0 1 {name=l_Mwlins lab=VSS}
 C {devices/lab_pin.sym} 1340 1840 0 1 {name=l_Mwlinb lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 1840 0 0 {name=Mwlp
-L=0.15
-W=6
+L=0.18
+W=6.5
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.0483 nrs=0.0483
+ad=1.885
+pd=13.58
+as=1.885
+ps=13.58
+nrd=0.0446 nrs=0.0446
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -1182,7 +1182,7 @@ C {devices/lab_pin.sym} 1680 1810 0 1 {name=l_Mwlpd lab=rwl}
 C {devices/lab_pin.sym} 1640 1840 0 0 {name=l_Mwlpg lab=rwlb}
 C {devices/lab_pin.sym} 1680 1870 0 1 {name=l_Mwlps lab=VDD}
 C {devices/lab_pin.sym} 1680 1840 0 1 {name=l_Mwlpb lab=VDD}
-T {6/3: about 150 fF of replica access gates} 1720 1880 0 0 0.2 0.2 {}
+T {6.5/0.18 against 3/0.15: about 150 fF of replica access gates} 1720 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1840 0 0 {name=Mwln
 L=0.15
 W=3
@@ -1201,6 +1201,7 @@ C {devices/lab_pin.sym} 1980 1840 0 0 {name=l_Mwlng lab=rwlb}
 C {devices/lab_pin.sym} 2020 1870 0 1 {name=l_Mwlns lab=VSS}
 C {devices/lab_pin.sym} 2020 1840 0 1 {name=l_Mwlnb lab=VSS}
 T {WDG start, ramp and rest} 300 2010 0 0 0.3 0.3 {}
+T {Every pfet that is off with VDD across it while WD is low is 0.18 um or longer: at ff_hot the 0.15 um pfet leaks about 29 nA/um there, 0.18 um about 1.2 and 0.2 um 0.05} 300 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2100 0 0 {name=Mgo1p
 L=4
 W=0.42
@@ -1305,15 +1306,15 @@ C {devices/lab_pin.sym} 1980 2100 0 0 {name=l_Mgo3ng lab=go2}
 C {devices/lab_pin.sym} 2020 2130 0 1 {name=l_Mgo3ns lab=go3s}
 C {devices/lab_pin.sym} 2020 2100 0 1 {name=l_Mgo3nb lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 2100 0 0 {name=Mgo4p
-L=0.15
-W=1
+L=0.18
+W=1.1
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.319
+pd=2.78
+as=0.319
+ps=2.78
+nrd=0.2636 nrs=0.2636
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -1443,15 +1444,15 @@ C {devices/lab_pin.sym} 1300 2360 0 0 {name=l_Mstn2g lab=gob}
 C {devices/lab_pin.sym} 1340 2390 0 1 {name=l_Mstn2s lab=VSS}
 C {devices/lab_pin.sym} 1340 2360 0 1 {name=l_Mstn2b lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 2360 0 0 {name=Mst1p
-L=0.15
-W=3
+L=0.18
+W=3.2
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
-nrd=0.0967 nrs=0.0967
+ad=0.928
+pd=6.98
+as=0.928
+ps=6.98
+nrd=0.0906 nrs=0.0906
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -1459,7 +1460,7 @@ C {devices/lab_pin.sym} 1680 2330 0 1 {name=l_Mst1pd lab=start}
 C {devices/lab_pin.sym} 1640 2360 0 0 {name=l_Mst1pg lab=startb}
 C {devices/lab_pin.sym} 1680 2390 0 1 {name=l_Mst1ps lab=VDD}
 C {devices/lab_pin.sym} 1680 2360 0 1 {name=l_Mst1pb lab=VDD}
-T {buffers for the 160 um gate of Mstart} 1720 2400 0 0 0.2 0.2 {}
+T {buffers for the 208 um gate of Mstart} 1720 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2360 0 0 {name=Mst1n
 L=0.15
 W=1.5
@@ -1512,15 +1513,15 @@ C {devices/lab_pin.sym} 2660 2360 0 0 {name=l_Mst2ng lab=start}
 C {devices/lab_pin.sym} 2700 2390 0 1 {name=l_Mst2ns lab=VSS}
 C {devices/lab_pin.sym} 2700 2360 0 1 {name=l_Mst2nb lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 2620 0 0 {name=Mstart
-L=0.15
-W=160
+L=0.2
+W=208
 nf=32
 mult=1
-ad=23.2
-pd=169.3
-as=24.65
-ps=179.9
-nrd=0.0018 nrs=0.0018
+ad=30.16
+pd=217.28
+as=32.045
+ps=230.86
+nrd=0.0014 nrs=0.0014
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -1528,7 +1529,7 @@ C {devices/lab_pin.sym} 1680 2590 0 1 {name=l_Mstartd lab=WDG}
 C {devices/lab_pin.sym} 1640 2620 0 0 {name=l_Mstartg lab=startg}
 C {devices/lab_pin.sym} 1680 2650 0 1 {name=l_Mstarts lab=VDD}
 C {devices/lab_pin.sym} 1680 2620 0 1 {name=l_Mstartb lab=VDD}
-T {160/0.15 nf=32: holds WDG at VDD while the rows open and about 2 pF of follower gates pull it down} 1720 2660 0 0 0.2 0.2 {}
+T {208/0.2 nf=32: holds WDG at VDD while the rows open and about 2 pF of follower gates pull it down. 0.2 um, since it stands off VDD while WD is low, where 0.15 um would leak about 2.8 uA at ff_hot} 1720 2660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2620 0 0 {name=Mrest
 L=0.15
 W=2
@@ -1616,9 +1617,27 @@ model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 3110 0 1 {name=l_Mdetpd lab=flipped}
 C {devices/lab_pin.sym} 280 3140 0 0 {name=l_Mdetpg lab=q6}
-C {devices/lab_pin.sym} 320 3170 0 1 {name=l_Mdetps lab=VDD}
+C {devices/lab_pin.sym} 320 3170 0 1 {name=l_Mdetps lab=detvdd}
 C {devices/lab_pin.sym} 320 3140 0 1 {name=l_Mdetpb lab=VDD}
 T {2/0.15 against 0.42/0.3: trip near 1 V on q6. At a low level a flipped cell's nodes both sit near the bitlines, so only q leaving VVDD is seen early} 360 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 3140 0 0 {name=Mdeten
+L=0.18
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2360 3110 0 1 {name=l_Mdetend lab=detvdd}
+C {devices/lab_pin.sym} 2320 3140 0 0 {name=l_Mdeteng lab=WDB}
+C {devices/lab_pin.sym} 2360 3170 0 1 {name=l_Mdetens lab=VDD}
+C {devices/lab_pin.sym} 2360 3140 0 1 {name=l_Mdetenb lab=VDD}
+T {4/0.18 on WDB: detector off while WD is low. q6 then sits at VVDD, which in power-down is far enough below VDD to turn on both detector devices} 2400 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 3140 0 0 {name=Mdetn
 L=0.3
 W=0.42
@@ -1671,15 +1690,15 @@ C {devices/lab_pin.sym} 1300 3140 0 0 {name=l_Mfnng lab=flipped}
 C {devices/lab_pin.sym} 1340 3170 0 1 {name=l_Mfnns lab=VSS}
 C {devices/lab_pin.sym} 1340 3140 0 1 {name=l_Mfnnb lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 3140 0 0 {name=Mfzp
-L=0.15
-W=2
+L=0.18
+W=2.2
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.638
+pd=4.98
+as=0.638
+ps=4.98
+nrd=0.1318 nrs=0.1318
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}

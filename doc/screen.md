@@ -21,14 +21,16 @@ The replica column has eight cells on VVDD, each made of eight copies of every r
 |---|---|---|
 | reset | eight 1/0.15 NMOS per cell, gate WDB | rewrites 5/3 (rows 0 to 4 hold 0) while WD is low |
 | precharge | 4/0.15 PMOS per line, gate replica word line | holds the replica pair at VDD until its row opens |
-| word line driver | 1/0.5 and 6/3 inverters from TMR | opens the eight replica rows with the array rows |
+| word line driver | 1/0.5 and 6.5/3 inverters from TMR, the second pull-up 0.18 um long | opens the eight replica rows with the array rows |
 | ramp release | two 0.42/4 inverters after TMR, and a NAND with TMR | starts the ramp about 2 ns after the rows open and ends it as soon as TMR falls |
-| start pull-up | 160/0.15 PMOS, through a NAND of WD and the release | holds WDG at VDD from WD until the ramp starts, and again from TMR's fall until WD falls |
+| start pull-up | 208/0.2 PMOS, through a NAND of WD and the release | holds WDG at VDD from WD until the ramp starts, and again from TMR's fall until WD falls |
 | rest pull-down | 2/0.15 NMOS, gate WDB | WDG at VSS outside a test |
 | ramp | 1/0.15 stop, 1/0.15 run, 0.42/4 source in series | discharges WDG; the stop switch sits next to WDG |
-| detector | inverter on the weak cell's q (trip near 1 V), two inverters after it | FROZEN, and frozen_n to the stop switch |
+| detector | inverter on the weak cell's q (trip near 1 V) with its pull-up through a 4/0.18 PMOS on WDB, two inverters after it | FROZEN, and frozen_n to the stop switch; off while WD is low |
 
 The start pull-up is large because the rows pull every pair from VDD to about 0.9 V within 200 ps when they open, and the follower gates couple that fall into WDG (doc/failures/wdg-start-coupling.md). The detector watches q rather than qb, since at a level near 0.6 V a flipped cell first rests with both nodes near the bitlines (doc/failures/replica-detector-node.md).
+
+While WD is low the replica's q6 sits at VVDD, which in power-down is 0.6 to 1.3 V below VDD, so the detector's pull-up is cut off then (doc/failures/replica-detector-power-down.md). rs_wdref's VDD current is part of the retention current. Every PMOS that stands off VDD while WD is low is therefore 0.18 um or longer, because at ff_hot a 0.15 um pfet_01v8 leaks about 29 nA/um there. The start pull-up is 0.2 um long. Its larger gate steps WDG up by about 67 mV at tt when it lets go at the start of the ramp, and the ramp takes about 3 ns to come back down.
 
 ## Test pulse (rs_ctrl)
 
