@@ -39,13 +39,13 @@ built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-24 (commit 9911875). Every macro bench
+Figures from the clean-clone run of `.ci/run` on 2026-12-25 (commit dbb79a0). Every macro bench
 simulates the column slice and every kit cell from their extraction (capacitance only,
 doc/kit_cells.md); our other blocks are schematic netlists (xschem leaf cells, SPICE levels
 above). The clock ran at 50 MHz in every
 macro bench except power (10 MHz), and test cycles had a clock-high time of 120 ns. The
-sign-off verdict was SIGNOFF OPEN for `retsnap.toml`, with exactly the rows of
-`signoff/pending` failing, and SIGNOFF PASS for `rs_slice.toml`. A read opens its row for a
+sign-off verdict was SIGNOFF FAIL for `retsnap.toml`, with the rows of `signoff/pending` and
+supply_current failing, and SIGNOFF PASS for `rs_slice.toml`. A read opens its row for a
 pulse of 0.19 to 0.52 ns and a write for about 1 to 2 ns, from one chain of kit cells in
 rs_ctrl (doc/read_pulse.md).
 
@@ -55,53 +55,58 @@ rs_ctrl (doc/read_pulse.md).
 | bridged cell flips at 5/3 | 1 or more | 1 | 1 | 1 | 1 | 1 |
 | bridged cell flips at 3/5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | nominal cells flipped at 5/3 | 0 | 0 | 0 | 0 | 0 | 0 |
-| VVDD sag in a test pulse (mV) | 50 | 26.3 | 16.8 | 40.9 | 14.4 | 26.8 |
-| bitline or WDG above VDD, function bench (mV) | 100 | 425 | 336 | 524 | 375 | 353 |
-| access, WL to SAO or SAOB (ns) | 5 | 0.94 | 1.66 | 0.69 | 1.47 | 1.11 |
-| least bitline split at SAE (mV) | 100 or more | 414 | 557 | 415 | 696 | 217 |
-| largest bitline split at SAE (mV) | 500 at ff_hot | 427 | 566 | 426 | 699 | 219 |
-| written cell's crossing, share of the write pulse, 5 mismatch samples | 0.5 at sf_cold | | | | 0.224 | |
+| VVDD sag in a test pulse (mV) | 50 | 26.3 | 16.8 | 41.0 | 14.4 | 26.8 |
+| bitline or WDG above VDD, function bench (mV) | 100 | 414 | 324 | 512 | 350 | 343 |
+| access, WL to SAO or SAOB (ns) | 5 | 0.95 | 1.66 | 0.69 | 1.47 | 1.11 |
+| least bitline split at SAE (mV) | 100 or more | 414 | 557 | 416 | 696 | 218 |
+| largest bitline split at SAE (mV) | 500 at ff_hot | 427 | 566 | 426 | 699 | 223 |
+| written cell's crossing, share of the write pulse, 5 mismatch samples | 0.5 at sf_cold | | | | 0.223 | |
 | read SNM, worst of 64 x 4 cells, worst corner (mV) | 60 | 281.9 at sf_cold | | | | |
 | sense amplifier offset sigma, 64 samples, worst corner (mV) | 15 | 12.53 at fs_hot | | | | |
 | hold SNM at code 100 (mV) | 120 | 397 | 445 | 241 | 336 | 199 |
 | VVDD at code 100 (V) | | 0.922 | 1.019 | 0.658 | 0.917 | 0.689 |
-| retention current, code 100 (nA) | 1000 (300 stretch) at ff_hot | 29.2 | 22.2 | 194.0 | 21.1 | 443.9 |
-| clamp start-up split (mV) | 20 | 0.015 | 0.000 | 0.000 | 0.037 | 0.000 |
+| retention current of array, replica column and header, code 100 (nA) | 1000 (300 stretch) at ff_hot | 29.6 | 22.5 | 198.8 | 21.5 | 445.9 |
+| of which rs_wdref's VDD (nA) | | 0.38 | 0.31 | 4.77 | 0.33 | 1.99 |
+| clamp start-up split (mV) | 20 | 0.010 | 0.009 | 0.000 | 0.045 | 0.000 |
 | wake-up to first correct read (ns) | 300 | 68.7 | 70.9 | 67.8 | 70.6 | 69.7 |
-| supply current, 10 MHz R/W (uA) | 50 at tt | 49.7 | | | | |
+| supply current, 10 MHz R/W (uA) | 50 at tt | 50.004 (unmet) | | | | |
 | stretch: bridged cell at 75% flagged | 1 or more | 1 | 0 | 0 | 0 | 0 |
 | stretch: nominal flips in the 75% screen | 0 | 0 | 0 | 0 | 0 | 0 |
 
 | Screen bench row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| frozen level in the window (%) | 40 to 90 | 43.8 | 61.1 | 80.0 | 52.8 | 50.2 |
-| replica against array level (mV) | 2 | 1.68 | 1.37 | 2.70 | 0.99 | 3.94 |
-| overshoot after FROZEN (mV) | 3 | 2.46 | 0.01 | 0.00 | 0.03 | 2.07 |
+| frozen level in the window (%) | 40 to 90 | 43.8 | 60.9 | 78.1 | 52.1 | 50.1 |
+| replica against array level (mV) | 2 | 1.68 | 1.37 | 3.04 | 1.00 | 3.94 |
+| overshoot after FROZEN (mV) | 3 | 2.40 | 0.01 | 0.01 | 0.02 | 2.10 |
 | TOK, long and short clock-high time | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | bridged cell flips at 3/5 (column) | 0 | 0 | 0 | 0 | 0 | 0 |
-| bitline or WDG above VDD (mV) | 100 | 445 | 353 | 545 | 399 | 372 |
+| bitline or WDG above VDD (mV) | 100 | 432 | 342 | 534 | 376 | 358 |
 
-The supply current draws 5.57 pC in a write cycle and 4.39 pC in a read cycle, and its split by
-block group is in doc/power_split.md. The planted SAE fault gave 32 or 33 wrong reads and a
-failing access time at every corner.
+The retention current counts VDDM, the header's own VDD and rs_wdref's VDD, since the replica
+column's cells sit on VVDD with the array. The supply current draws 5.62 pC in a write cycle and
+4.38 pC in a read cycle, 0.004 uA over its limit. With every step bound halved it reads
+50.14 uA, and 50.08 uA on the circuit of commit 6320286, whose CI figure of 49.7 uA had met the
+row (doc/step_check.md). Its split by block group is in doc/power_split.md. The planted SAE
+fault gave 32 wrong reads and a failing access time at every corner.
 
 The screen rows of the project's own come from the `screen` bench on one extracted slice, a
 schematic nominal column standing in for the other fourteen, the replica and the header with
-the whole test current. The replica sits 2.70 and 3.94 mV from the array column at ff_hot and
+the whole test current. The replica sits 3.04 and 3.94 mV from the array column at ff_hot and
 fs_hot (2 mV allowed), and its flip level has a mismatch sigma of 7.27 mV at tt (2 mV
 allowed). At the start of a test cycle WDG's fast rise still lifts the bitline pairs, the
-replica's most, 0.34 to 0.55 V above VDD, although the precharge is now held on while WDG
+replica's most, 0.34 to 0.53 V above VDD, although the precharge is now held on while WDG
 rises (VDD + 0.1 V allowed). The largest split at SAE is 553 mV at ss with 1.98 V, a crossing
 corner, over the plan's 500 mV. The 75% stretch screen flags the bridged cell at tt only. The
-sign-off took 68 minutes of wall time on 8 cores and about 359 CPU minutes by its run folders'
-times, over its 150-minute aim (doc/ci_time.md). These stand in `signoff/pending` or are
+sign-off took about 127 minutes of wall time on 8 cores at 2.0 GHz and about 595 CPU minutes by
+its run folders' times, over its 150-minute aim and over the 120 minutes of a CI run
+(doc/ci_time.md). These stand in `signoff/pending` or are
 reported as they stand, with their causes in doc/screen.md, doc/read_pulse.md and
 doc/ci_time.md.
 
 The drawn slice (`signoff/rs_slice.toml`) is DRC clean and matches its schematic, and its
 access time on the extraction alone, with the word-line pulse and SAE from copies of rs_ctrl's
 taps, is 0.88 ns at tt, 1.53 at ss_cold, 0.63 at ff_hot, 1.37 at sf_cold and 1.05 at fs_hot
-(CI run of 9911875; doc/slice_layout.md gives the layout). CPU time per bench is in
+(CI run of dbb79a0; doc/slice_layout.md gives the layout). CPU time per bench is in
 doc/ci_time.md.
 
 ## Setting up

@@ -114,6 +114,20 @@ unknown relative speed, so this does not show that the bench became cheaper. The
 still over the 150-minute CPU aim, and a machine with two cores would take about 180 minutes
 at this rate, so the two-core run was not made.
 
+## Clean-clone run of commit dbb79a0
+
+`.ci/run` on a clean clone of commit dbb79a0 (2026-12-25, 8 cores at 2.0 GHz, six jobs at once,
+nothing else on the machine) took about 127 minutes from start to its last line, over the 120
+minutes that a CI run may take: 6987 s in the macro's spec group, 587 s in its faults and under
+a minute for rs_slice.toml. It did not pass, since supply_current read 50.0039 uA at tt against
+50 (README). By the run folders' times it used about 595 CPU minutes: function 294, retention 80,
+wakeup 60, startup 55, access 24, screen 17, detect75 10, snm 9, hold 8, sa_offset 8, power 6,
+write_pulse 6, replica 6, and 12 in the two faults. The longest run was the function bench,
+62 minutes. Every bench took 1.5 to 2 times its minutes of the run of 9911875, the access bench
+(unchanged since) 24 against 15, so most of the rise is the machine. The retention bench at
+fs_hot repeated five of its eight codes with the low-node hold (28 minutes), where the run of
+64fa44e needed the hold at codes 000, 011 and 110.
+
 ## Attempts
 
 - Step-bound corners spaced 1.8 times the bound, and the wake-up bench on eight cycles (commit c468a83): screen bench 45 to 22 minutes, total about 410.

@@ -42,7 +42,7 @@ While WD is low the replica's q6 sits at VVDD, which in power-down is 0.6 to 1.3
 
 ## Bench
 
-The `screen` bench runs one rs_slice with the bridge in row 6, one nominal column of eight rs_bitcell with rs_wdsw, rs_precharge and 25 fF a line (x0), rs_wdref, rs_header, rs_rowdec and rs_ctrl. The other fourteen nominal columns are represented by current-controlled sources that draw x0's VVDD, VDD and WDG currents fourteen more times, so the header, the 1 ohm supply resistor and the ramp carry the whole array's test current. The pins are driven through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. A capacitor pair driven by a sine and a cosine (the step bound of the macro benches) holds every step of a test pulse to 40 ps, half the bound of the macro's test pulses, from CLK's rise to 2 ns after this bench's own pulse end (a table in the bench), and the step is free up to 2 ns outside those spans. Every run fails if TMR fell or a saved cell flipped outside them. At tt, ss_cold, ff_hot and fs_hot the ramp before the window takes 100 ps instead, from 2 ns after the rows open to 2 ns before the level comes within 40 mV of the half-SNM edge (a table in the bench). Every run fails if the rows opened less than 1 ns before that span or if the array or column level came within 25 mV of the bridged cell's flip level in it, and prints the least height as ramp_margin_mv (45.6 to 89.3 mV over the corners). At sf_cold the level settles 16 mV above the half-SNM edge as the rows open, so the whole pulse keeps 40 ps there. A free step over the ramp was tried and not kept: WDG steps up by about 50 mV where the ramp starts, a 0.5 ns step put that step 20 mV high, and the freeze came 2.9 ns late at tt. With `RETSNAP_STEP=0.5` (20 ps in the pulse, 50 ps over the ramp) the screen and detect75 benches gave the same counts at sf_cold and ss_cold, level positions within 0.01 points and the freeze within 0.27 ns (doc/step_check.md). The cells' states are set by .ic, and the bridge is found at each corner by the butterfly search of the function bench.
+The `screen` bench runs one rs_slice with the bridge in row 6, one nominal column of eight rs_bitcell with rs_wdsw, rs_precharge and 25 fF a line (x0), rs_wdref, rs_header, rs_rowdec and rs_ctrl. The other fourteen nominal columns are represented by current-controlled sources that draw x0's VVDD, VDD and WDG currents fourteen more times, so the header, the 1 ohm supply resistor and the ramp carry the whole array's test current. The pins are driven through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. A capacitor pair driven by a sine and a cosine (the step bound of the macro benches) holds every step of a test pulse to 40 ps, half the bound of the macro's test pulses, from CLK's rise to 2 ns after this bench's own pulse end (a table in the bench), and the step is free up to 2 ns outside those spans. Every run fails if TMR fell or a saved cell flipped outside them. At tt, ss_cold, ff_hot and fs_hot the ramp before the window takes 100 ps instead, from 2 ns after the rows open to 2 ns before the level comes within 40 mV of the half-SNM edge (a table in the bench). Every run fails if the rows opened less than 1 ns before that span or if the array or column level came within 25 mV of the bridged cell's flip level in it, and prints the least height as ramp_margin_mv (60.2 to 70.4 mV over the corners in the CI run of commit dbb79a0). At sf_cold the level settles 16 mV above the half-SNM edge as the rows open, so the whole pulse keeps 40 ps there. A free step over the ramp was tried and not kept: WDG steps up by about 50 mV where the ramp starts, a 0.5 ns step put that step 20 mV high, and the freeze came 2.9 ns late at tt. With `RETSNAP_STEP=0.5` (20 ps in the pulse, 50 ps over the ramp) the screen and detect75 benches gave the same counts at sf_cold and ss_cold, level positions within 0.01 points and the freeze within 0.27 ns (doc/step_check.md). The cells' states are set by .ic, and the bridge is found at each corner by the butterfly search of the function bench.
 
 The window edges are measured on two rs_bitcell with both bitlines forced by the bench at L - s/2 and L + s/2, L falling 0.5 mV/ns, where s is x0's split at the freeze, the cells sit on the VVDD of the freeze and their word line at the word-line level of the freeze. A first version took the word line at the ideal VDD while the real rows sit 35 to 40 mV lower through the supply resistor, which put the edges too high.
 
@@ -50,32 +50,32 @@ Both runs also give the highest voltage on any saved bitline (xcol, x0 and the r
 
 ## Results
 
-From the `screen` bench in the clean-clone CI run of commit c468a83, with the column slice (xcol) simulated from its Magic extraction and the other blocks on their schematic netlists. Levels are the mean of a pair, splits are BLB - BL, and the window edges are taken at x0's split, VVDD and word-line level at the freeze.
+From the `screen` bench in the clean-clone CI run of commit dbb79a0, with the column slice (xcol) simulated from its Magic extraction and the other blocks on their schematic netlists. Levels are the mean of a pair, splits are BLB - BL, and the window edges are taken at x0's split, VVDD and word-line level at the freeze.
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| nominal edge (V) | 0.7146 | 0.5821 | 0.8395 | 0.7032 | 0.5124 |
-| half-SNM edge (V) | 0.7905 | 0.6232 | 0.9036 | 0.7398 | 0.5908 |
+| nominal edge (V) | 0.7146 | 0.5821 | 0.8398 | 0.7033 | 0.5123 |
+| half-SNM edge (V) | 0.7905 | 0.6232 | 0.9039 | 0.7398 | 0.5908 |
 | window (mV) | 75.9 | 41.1 | 64.1 | 36.6 | 78.4 |
-| frozen level (V) | 0.7478 | 0.6072 | 0.8908 | 0.7225 | 0.5517 |
-| level_position_pct (40 to 90) | 43.8 | 61.1 | 80.0 | 52.7 | 50.1 |
-| split at the freeze (mV) | 36.0 | 29.7 | 43.5 | 32.2 | 39.1 |
-| replica_gap_mv (2 or less) | 1.68 | 1.37 | 2.69 | 0.98 | 3.94 |
-| overshoot_mv (3 or less) | 2.466 | 0.011 | 0.007 | 0.027 | 2.072 |
-| level ramp at the freeze (mV/ns) | 3.16 | 1.88 | 4.62 | 2.62 | 1.15 |
-| rows open to FROZEN (ns) | 40.9 | 45.3 | 44.4 | 23.1 | 89.8 |
-| CLK rise to pulse end (ns) | 45.9 | 50.6 | 48.0 | 30.5 | 95.7 |
-| level step at the bridged flip (mV) | 1.83 | 6.88 | 0.17 | see below | -0.92 |
-| split step at the bridged flip (mV) | 28.6 | 16.1 | 28.2 | 12.8 | 21.4 |
+| frozen level (V) | 0.7478 | 0.6071 | 0.8899 | 0.7223 | 0.5517 |
+| level_position_pct (40 to 90) | 43.8 | 60.9 | 78.1 | 52.1 | 50.1 |
+| split at the freeze (mV) | 36.0 | 29.8 | 43.7 | 32.2 | 39.1 |
+| replica_gap_mv (2 or less) | 1.68 | 1.37 | 3.04 | 1.00 | 3.94 |
+| overshoot_mv (3 or less) | 2.399 | 0.009 | 0.012 | 0.017 | 2.097 |
+| level ramp at the freeze (mV/ns) | 3.10 | 1.81 | 4.45 | 2.46 | 1.12 |
+| rows open to FROZEN (ns) | 44.0 | 49.1 | 47.4 | 26.1 | 94.6 |
+| CLK rise to pulse end (ns) | 51.2 | 57.0 | 52.6 | 37.0 | 103.4 |
+| level step at the bridged flip (mV) | 1.83 | 6.88 | 0.16 | see below | -0.92 |
+| split step at the bridged flip (mV) | 28.6 | 16.1 | 28.2 | 18.5 | 21.4 |
 | minority cells of the bridged column flipped | 0 | 0 | 0 | 0 | 0 |
-| VVDD sag in the pulse (mV) | 24.9 | 15.8 | 38.8 | 13.9 | 25.3 |
+| VVDD sag in the pulse (mV) | 24.9 | 15.8 | 38.9 | 13.9 | 25.3 |
 | tok / tok_short | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
 | 5/3: bridged flip / nominal flips | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 |
 | 3/5: bridged flip / nominal flips | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 
 At sf_cold the bridged cell flips while the rows open, since the start level is only 8 mV above the half-SNM edge there, so its level step is not a step at the frozen level. The header's sag stays under 50 mV at every corner.
 
-The least clock-high time of a test cycle is the time from CLK's rise to the end of the pulse at the slowest corner. On the whole macro with the extracted slice it is 106.1 ns at fs_hot (50.1 at tt, 55.0 at ss_cold, 53.1 at ff_hot, 31.9 at sf_cold, from the screens of the function bench), which is later than on this column bench because the WDG ramp carries the wiring of sixteen drawn slices. The datasheet should give 120 ns, and both the function bench and this bench use 120 ns for the long test cycle and 4 ns for the short one, which no corner can finish.
+The least clock-high time of a test cycle is the time from CLK's rise to the end of the pulse at the slowest corner. On the whole macro with the extracted slice it is 114.1 ns at fs_hot (55.9 at tt, 61.7 at ss_cold, 57.8 at ff_hot, 38.6 at sf_cold, test_end_ns of the function bench in the CI run of commit dbb79a0), which is later than on this column bench because the WDG ramp carries the wiring of sixteen drawn slices. The datasheet should give 120 ns, and both the function bench and this bench use 120 ns for the long test cycle and 4 ns for the short one, which no corner can finish.
 
 ### Bitline and WDG peak
 
@@ -134,6 +134,6 @@ With mismatch the screen rejects good dies. This is the spread seen on single ce
 - The replica's mismatch sigma is 7.27 mV against 2 mV (above).
 - level_position_pct spreads from 44% (tt) to 80% (ff_hot) without mismatch, so little room is left at either end.
 - The followers grew from 15.5 to 60 um a line, which adds junction and overlap capacitance to every bitline. On the schematic the access time at tt stayed at 1.22 ns, while the supply current at tt rose from 38.3 to 45.5 uA (limit 50), in the clean-clone CI run of 2026-12-23.
-- The replica cells sit on VVDD and add about 64 cells' leakage (a quarter of the array) in power-down. The power-down benches now carry rs_wdref, and the retention current at ff_hot rose from 162.6 to 194.0 nA (limit 1000, stretch 300) in the same CI run.
+- The replica cells sit on VVDD and add about 64 cells' leakage (a quarter of the array) in power-down, and rs_wdref's own VDD current is counted in the retention current as well. In the CI run of commit dbb79a0 the retention current at ff_hot was 198.8 nA (limit 1000, stretch 300), 4.8 nA of it from rs_wdref's VDD.
 - With PCHB rising with WD, WDG rising to VDD lifts the floating array pairs to about 2.27 V at tt before the rows open. No cell was disturbed by it at any corner, but the pairs then sit 0.47 V above VDD for about 2 ns.
-- On the whole macro the function bench met function_corners and every detect row at all five corners in the CI run of commit c468a83, on the extracted slice.
+- On the whole macro the function bench met function_corners and every detect row at all five corners in the CI run of commit dbb79a0, on the extracted slice.

@@ -49,3 +49,14 @@ normal-bound runs of the CI of 64fa44e were not kept, so they were not compared 
 Every count and every pass or fail is the same with the bound halved, and the level position
 moves by 0.01 points, as with the earlier bounds. These halved runs shared the machine with the
 first start of the CI run of 64fa44e, which was killed for memory (doc/ci_time.md).
+
+## Power bench at tt with the read and write pulses
+
+The power bench was run at tt with `RETSNAP_STEP=0.5` (`signoff sim -j 1 signoff/retsnap.toml power --corner tt`, extracted slice and kit cells) on commit dbb79a0 and on commit 6320286, the circuit before rs_wdref's idle pfets were lengthened, and set against the normal bound on the same machine (8 cores at 2.0 GHz). The normal-bound figure of dbb79a0 is that of its CI run.
+
+| Commit | Normal bound | Bound halved |
+|---|---|---|
+| 6320286 | 49.715 uA, write 5.565 pC, read 4.386 pC | 50.081 uA, write 5.637 pC, read 4.377 pC |
+| dbb79a0 | 50.004 uA, write 5.623 pC, read 4.382 pC | 50.137 uA, write 5.654 pC, read 4.375 pC |
+
+With the bound halved both circuits read above the 50 uA of supply_current, so the figure of 49.7 uA that met the row rested on the step. The write charge carries the difference. It depends on how far the written line has fallen when the row opens, which the step moves. The two circuits differ by 0.06 uA with the bound halved, and rs_wdref does not switch in read and write cycles.
