@@ -126,7 +126,9 @@ write_pulse 6, replica 6, and 12 in the two faults. The longest run was the func
 62 minutes. Every bench took 1.5 to 2 times its minutes of the run of 9911875, the access bench
 (unchanged since) 24 against 15, so most of the rise is the machine. The retention bench at
 fs_hot repeated five of its eight codes with the low-node hold (28 minutes), where the run of
-64fa44e needed the hold at codes 000, 011 and 110.
+64fa44e needed the hold at codes 000, 011 and 110. Code 101's deck from this run, with the rs_wdref
+of commit 6320286 put back, fell into gmin stepping and left every cell undecided in the same way,
+so the extra repeat is not due to the new rs_wdref.
 
 ## Attempts
 
