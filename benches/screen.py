@@ -20,13 +20,15 @@ SHORT_HIGH = 4e-9                           # too short for any corner to reach 
 FLIP_SETTLE = 1e-9
 # Spans after a test cycle's rising edge where the step is bounded to RAMP_STEP only, from the
 # screen bench at each corner: from 2 ns after the rows open, once the level has settled, to 2 ns
-# before the ramp comes within 40 mV of the half-SNM cell's flip level. The level moves a few
+# before the ramp comes within 40 mV of the half-SNM cell's flip level, taken with the earlier
+# 160/0.15 start pull-up; the ramp now gets there 3 to 5 ns later, so the spans end early. The level moves a few
 # mV/ns there and no cell is near its flip level. Every run checks that the rows opened
 # ROWS_SETTLE before the span and that the level stayed LEVEL_MARGIN above the bridged cell's
 # flip level through it. At sf_cold the level settles 16 mV above that flip level as the rows
 # open, so the whole pulse keeps the fine bound there, as at any corner not listed. The ramp's
-# start steps WDG up by about 50 mV inside the span: a free step of 0.5 ns put that step 20 mV high
-# and the freeze 2.9 ns late at tt, and RAMP_STEP moves the freeze by 0.2 ns at tt and 0.3 ns at
+# start steps WDG up inside the span (67 mV at tt with the 208/0.2 start pull-up, 47 mV with the
+# earlier 160/0.15): with the earlier one a free step of 0.5 ns put that step 20 mV high and the
+# freeze 2.9 ns late at tt, and RAMP_STEP moves the freeze by 0.2 ns at tt and 0.3 ns at
 # fs_hot, with the frozen level unchanged to 0.01 mV.
 RAMP_SPAN = {"tt": (7.0e-9, 26.0e-9), "ss_cold": (7.5e-9, 29.5e-9), "ff_hot": (5.5e-9, 36.0e-9), "fs_hot": (8.0e-9, 59.0e-9)}
 RAMP_STEP = 100e-12

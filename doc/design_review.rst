@@ -221,7 +221,7 @@ W6, and the retention bench gave W7.
      - doc/slice_layout.md: 1.83 mV on each line at 0.6 mA from the drawn metal. Every macro
        bench, the function rows among them, simulates the extracted slice.
    * - W7
-     - The freeze detector, on VDD and gated by the replica's q6 at VVDD, drew 7 to 27 uA in
+     - The freeze detector, on VDD and gated by the replica's q6 at VVDD, drew 6.7 to 27 uA in
        power-down.
      - serious
      - Detector pull-up cut by a PMOS on WDB. Idle-off PMOS 0.18 um or longer.

@@ -123,7 +123,7 @@ a minute for rs_slice.toml. It did not pass, since supply_current read 50.0039 u
 50 (README). By the run folders' times it used about 595 CPU minutes: function 294, retention 80,
 wakeup 60, startup 55, access 24, screen 17, detect75 10, snm 9, hold 8, sa_offset 8, power 6,
 write_pulse 6, replica 6, and 12 in the two faults. The longest run was the function bench,
-62 minutes. Every bench took 1.5 to 2 times its minutes of the run of 9911875, the access bench
+62 minutes. Every bench took 1.4 to 2.8 times its minutes of the run of 9911875, the access bench
 (unchanged since) 24 against 15, so most of the rise is the machine. The retention bench at
 fs_hot repeated five of its eight codes with the low-node hold (28 minutes), where the run of
 64fa44e needed the hold at codes 000, 011 and 110. Code 101's deck from this run, with the rs_wdref

@@ -42,7 +42,7 @@ While WD is low the replica's q6 sits at VVDD, which in power-down is 0.6 to 1.3
 
 ## Bench
 
-The `screen` bench runs one rs_slice with the bridge in row 6, one nominal column of eight rs_bitcell with rs_wdsw, rs_precharge and 25 fF a line (x0), rs_wdref, rs_header, rs_rowdec and rs_ctrl. The other fourteen nominal columns are represented by current-controlled sources that draw x0's VVDD, VDD and WDG currents fourteen more times, so the header, the 1 ohm supply resistor and the ramp carry the whole array's test current. The pins are driven through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. A capacitor pair driven by a sine and a cosine (the step bound of the macro benches) holds every step of a test pulse to 40 ps, half the bound of the macro's test pulses, from CLK's rise to 2 ns after this bench's own pulse end (a table in the bench), and the step is free up to 2 ns outside those spans. Every run fails if TMR fell or a saved cell flipped outside them. At tt, ss_cold, ff_hot and fs_hot the ramp before the window takes 100 ps instead, from 2 ns after the rows open to 2 ns before the level comes within 40 mV of the half-SNM edge (a table in the bench). Every run fails if the rows opened less than 1 ns before that span or if the array or column level came within 25 mV of the bridged cell's flip level in it, and prints the least height as ramp_margin_mv (60.2 to 70.4 mV over the corners in the CI run of commit dbb79a0). At sf_cold the level settles 16 mV above the half-SNM edge as the rows open, so the whole pulse keeps 40 ps there. A free step over the ramp was tried and not kept: WDG steps up by about 50 mV where the ramp starts, a 0.5 ns step put that step 20 mV high, and the freeze came 2.9 ns late at tt. With `RETSNAP_STEP=0.5` (20 ps in the pulse, 50 ps over the ramp) the screen and detect75 benches gave the same counts at sf_cold and ss_cold, level positions within 0.01 points and the freeze within 0.27 ns (doc/step_check.md). The cells' states are set by .ic, and the bridge is found at each corner by the butterfly search of the function bench.
+The `screen` bench runs one rs_slice with the bridge in row 6, one nominal column of eight rs_bitcell with rs_wdsw, rs_precharge and 25 fF a line (x0), rs_wdref, rs_header, rs_rowdec and rs_ctrl. The other fourteen nominal columns are represented by current-controlled sources that draw x0's VVDD, VDD and WDG currents fourteen more times, so the header, the 1 ohm supply resistor and the ramp carry the whole array's test current. The pins are driven through sky130_fd_sc_hd__buf_2 from sources with 100 ps edges. A capacitor pair driven by a sine and a cosine (the step bound of the macro benches) holds every step of a test pulse to 40 ps, half the bound of the macro's test pulses, from CLK's rise to 2 ns after this bench's own pulse end (a table in the bench), and the step is free up to 2 ns outside those spans. Every run fails if TMR fell or a saved cell flipped outside them. At tt, ss_cold, ff_hot and fs_hot the ramp before the window takes 100 ps instead, from 2 ns after the rows open to 2 ns before the level comes within 40 mV of the half-SNM edge (a table in the bench). Every run fails if the rows opened less than 1 ns before that span or if the array or column level came within 25 mV of the bridged cell's flip level in it, and prints the least height as ramp_margin_mv (60.2 to 70.4 mV over the corners in the CI run of commit dbb79a0). At sf_cold the level settles 16 mV above the half-SNM edge as the rows open, so the whole pulse keeps 40 ps there. A free step over the ramp was tried, with the earlier 160/0.15 start pull-up, and not kept: WDG stepped up by about 50 mV where the ramp starts, a 0.5 ns step put that step 20 mV high, and the freeze came 2.9 ns late at tt. With `RETSNAP_STEP=0.5` (20 ps in the pulse, 50 ps over the ramp) the screen and detect75 benches gave the same counts at sf_cold and ss_cold, level positions within 0.01 points and the freeze within 0.27 ns (doc/step_check.md). The cells' states are set by .ic, and the bridge is found at each corner by the butterfly search of the function bench.
 
 The window edges are measured on two rs_bitcell with both bitlines forced by the bench at L - s/2 and L + s/2, L falling 0.5 mV/ns, where s is x0's split at the freeze, the cells sit on the VVDD of the freeze and their word line at the word-line level of the freeze. A first version took the word line at the ideal VDD while the real rows sit 35 to 40 mV lower through the supply resistor, which put the edges too high.
 

@@ -59,4 +59,4 @@ The power bench was run at tt with `RETSNAP_STEP=0.5` (`signoff sim -j 1 signoff
 | 6320286 | 49.715 uA, write 5.565 pC, read 4.386 pC | 50.081 uA, write 5.637 pC, read 4.377 pC |
 | dbb79a0 | 50.004 uA, write 5.623 pC, read 4.382 pC | 50.137 uA, write 5.654 pC, read 4.375 pC |
 
-With the bound halved both circuits read above the 50 uA of supply_current, so the figure of 49.7 uA that met the row rested on the step. The write charge carries the difference. It depends on how far the written line has fallen when the row opens, which the step moves. The two circuits differ by 0.06 uA with the bound halved, and rs_wdref does not switch in read and write cycles.
+With the bound halved both circuits read above the 50 uA of supply_current, so the figure of 49.7 uA that met the row rested on the step. The write charge carries the difference. The two circuits differ by 0.06 uA with the bound halved. rs_wdref's inputs (WD, WDB, TMR) are held by rs_ctrl in read and write cycles, which was not probed in these runs.

@@ -6,6 +6,6 @@ The detector's pull-up now goes through a 4/0.18 PMOS on WDB, which is off while
 
 With the detector cut, rs_wdref alone still drew 3.06 uA from VDD at ff_hot. This was a scratch deck of rs_wdref alone with WD at 0, WDB at VDD, TMR at 0 and VVDD at 0.658 V. The 160/0.15 start pull-up holds off VDD while WDG is held at VSS, and it leaked 2.76 uA. Four more PMOS that are off with VDD across them leaked 0.29 uA: the replica word-line driver, the start buffer, the FROZEN driver and the ramp-release driver. At ff_hot a 0.15 um pfet_01v8 with 1.98 V across it leaks about 29 nA/um. At 0.18 um it leaks 1.2 nA/um with 86% of the linear drive, and at 0.2 um 0.05 nA/um with 78%. The start pull-up is now 208/0.2, with the same linear drive as before, and those four devices are 0.18 um with their widths raised by 7 to 10%. In the same deck rs_wdref then draws 4.8 nA at ff_hot and 0.38 nA at tt.
 
-The larger gate of the start pull-up injects more charge into WDG when it turns off at the start of the ramp. WDG stepped up by 67 mV there instead of 47 mV at tt, so the ramp reaches the same frozen level (1.5903 V against 1.5905 V) about 3.4 ns later. In the screen bench at the five corners the test pulse ended 3.0 to 5.4 ns later, and the step-bound tables of the screen and macro benches were taken again.
+The larger gate of the start pull-up injects more charge into WDG when it turns off at the start of the ramp. In the screen bench at tt (`signoff sim -j 1 signoff/retsnap.toml screen --corner tt` on commit 76e51ff and on the new circuit) WDG stepped up by 67 mV there instead of 47 mV, and reached the same level at the freeze (1.5903 V against 1.5905 V) 3.4 ns later. Against the earlier step-bound tables the test pulse ended 2.9 to 5.3 ns later in the screen bench and 3.1 to 5.4 ns later in the function bench over the five corners, and the step-bound tables of the screen and macro benches were taken again.
 
-In the CI run of commit dbb79a0 the retention current of array, replica column and header at code 100 was 29.6, 22.5, 198.8, 21.5 and 445.9 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, of which rs_wdref's VDD drew 0.38, 0.31, 4.77, 0.33 and 1.99 nA. The frozen level moved by at most 0.9 mV at any corner, and every screen, detect, function and wake-up row held where it had held.
+In the CI run of commit dbb79a0 the retention current of array, replica column and header at code 100 was 29.6, 22.5, 198.8, 21.5 and 445.9 nA at tt, ss_cold, ff_hot, sf_cold and fs_hot, of which rs_wdref's VDD drew 0.38, 0.31, 4.77, 0.33 and 1.99 nA. Against the CI run of commit c468a83 the frozen level moved by at most 0.9 mV at any corner, and against the CI run of commit 9911875 every screen, detect, function and wake-up row held where it had held.
