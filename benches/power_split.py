@@ -1,4 +1,4 @@
-"""Supply current of the power bench's stimulus, split by block group."""
+"""Supply current of the power bench's row stimulus (CLK through a clkbuf_4), split by block group."""
 
 import re
 
@@ -56,15 +56,15 @@ def main():
     copy.write_text(text + "\n")
     where.defined = where.defined | {"retsnap"}
 
-    macro = power.traffic()
+    macro, first = power.traffic()
     macro.extra = [f".include {copy}"]
     sensed = [f"i(v.xr.vsense_{group})" for group in groups]
     vectors = ["i(vvdd)", "i(vvddm)"] + sensed + rsbench.word_nodes()
     waves = rsbench.run_macro(where, macro, "split", vectors)
 
     time = waves["i(vvdd)"][0]
-    start = macro.rise(power.WAKE + power.WARM)
-    spans = power.measured(macro)
+    start = macro.rise(first)
+    spans = power.measured(macro, first)
     # A sense source carries its group's current into its plus node, so its draw is the
     # current itself; the supplies' draws are the negatives of theirs.
     draws = {group: [waves[name][1]] for group, name in zip(groups, sensed)}

@@ -25,6 +25,9 @@ TEST_STEP = 80e-12
 WLEN_DELAY = {"tt": 2.04e-9, "ss_cold": 3.07e-9, "ff_hot": 1.48e-9, "sf_cold": 3.21e-9, "fs_hot": 2.52e-9}
 SAE_DELAY = {"tt": 3.10e-9, "ss_cold": 4.80e-9, "ff_hot": 2.30e-9, "sf_cold": 4.78e-9, "fs_hot": 3.75e-9}
 WLEN_BEFORE, SAE_AFTER = 0.2e-9, 0.5e-9
+# The kit cell that drives CLK in a deck, and how much earlier than with the buf_2 of the table
+# above a read's WLEN may rise behind it; a read's bounded window starts that much earlier.
+CLOCK_DRIVERS = {"sky130_fd_sc_hd__buf_2": 0.0, "sky130_fd_sc_hd__clkbuf_4": 0.5e-9}
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
 # screens of the function bench (test_end_ns), which end later than those of the screen bench.
 # The step bound covers the pulse up to 5 ns after it, and every run checks that TMR fell
@@ -207,6 +210,14 @@ class Macro:
     extra: list = field(default_factory=list)
     saves: list = field(default_factory=list)
     high: float = 0.5                       # clock high share
+    clock: str = "sky130_fd_sc_hd__buf_2"   # kit cell that drives the CLK pin, one of CLOCK_DRIVERS
+
+    def window(self, corner_name):
+        """The read window of read_window, started earlier by the lead of the clock's driver."""
+        if self.clock not in CLOCK_DRIVERS:
+            raise rsmeas.MeasureError(f"no read window is known behind a CLK driver {self.clock}")
+        start, stop = read_window(corner_name)
+        return start - CLOCK_DRIVERS[self.clock], stop
 
     def rise(self, index):
         """Rising edge of cycle index. A cycle with a long clock-high time stretches to fit it."""
@@ -398,7 +409,8 @@ def pin_waves(macro, initial_pd=0):
 
 
 def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
-    """The whole macro with every digital pin through a buf_2, supplies through 1 ohm, Q loaded."""
+    """The whole macro with every digital pin through a buf_2 (CLK through macro.clock), supplies
+    through 1 ohm, Q loaded."""
     waves = waves or pin_waves(macro, initial_pd)
     pins = ["CLK", "CE", "WE", "TM"] + [f"A{b}" for b in range(4)] + [f"D{b}" for b in range(WIDTH)]
     pins += [f"Q{b}" for b in range(WIDTH)] + ["PD", "TRIM0", "TRIM1", "TRIM2", "RDY", "TOK"]
@@ -409,7 +421,8 @@ def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
     lines.append("* PIN DRIVERS")
     for name, points in waves.items():
         lines.append(f"vs_{name.lower()} s_{name.lower()} 0 {_pwl(points, where.vdd)}")
-        lines.append(f"xb_{name.lower()} s_{name.lower()} 0 0 vdrv vdrv {name.lower()} sky130_fd_sc_hd__buf_2")
+        driver = macro.clock if name == "CLK" else "sky130_fd_sc_hd__buf_2"
+        lines.append(f"xb_{name.lower()} s_{name.lower()} 0 0 vdrv vdrv {name.lower()} {driver}")
     lines.append("* OUTPUT LOADS")
     for bit in range(WIDTH):
         lines += [f"xl_q{bit} q{bit} 0 0 vdrv vdrv ql{bit} sky130_fd_sc_hd__buf_2", f"cl_q{bit} q{bit} 0 10f"]
@@ -417,7 +430,7 @@ def macro_deck(where, macro, analysis, initial_pd=0, waves=None, window=None):
     lines.append("* MACRO")
     lines.append("xr vdd vddm 0 " + " ".join(pin.lower() for pin in pins) + " retsnap")
     lines += macro.extra
-    windows = macro.decisions(window or read_window(where.name), test_end(where.name))
+    windows = macro.decisions(window or macro.window(where.name), test_end(where.name))
     lines += step_bound(windows, DECISION_STEP, step_scale())
     lines += [analysis]
     return "\n".join(lines)
@@ -443,7 +456,7 @@ def run_macro(where, macro, tag, vectors, step=None, initial_pd=1, waves=None, o
     (q, qb) node pairs whose flips in a test pulse must fall inside its bound."""
     scale = step_scale()
     maximum = (step or macro.period / 40) * scale
-    window = read_window(where.name)
+    window = macro.window(where.name)
     extra = ["xr.wlen", "xr.sae", "xr.tmr"] + [node for pair in cells for node in pair]
     vectors = list(vectors) + [name for name in dict.fromkeys(extra) if name not in vectors]
     wanted = " ".join(name if name.startswith("i(") else f"v({name})" for name in vectors)
