@@ -24,10 +24,11 @@ def code_control(where, hold_low):
     return control + ["quit", ".endc"]
 
 
-def code_level(where, code):
-    """VVDD at the DC operating point of header and array at one code."""
+def code_level(where, code, load):
+    """VVDD at the DC operating point of header and array at one code. VVDD is seeded from the
+    header's own point with load (ohm) in place of the array."""
     control = functools.partial(code_control, where)
-    return read_level(rsbench.power_down_run(where, code, f"code{code}", control), code)
+    return read_level(rsbench.power_down_run(where, code, f"code{code}", control, load=load), code)
 
 
 def read_level(text, code):
@@ -60,7 +61,12 @@ def main():
         raise rsmeas.MeasureError(f"code {DEFAULT}: the operating point left cells metastable")
 
     # EVERY CODE
-    codes = [point.start if code == DEFAULT else code_level(where, code) for code in range(8)]
+    # The array's draw at the default code, as a resistor, stands for it in the header's own
+    # point that seeds VVDD at the other codes. Seeded from the header on 1 Gohm, VVDD started
+    # up to 0.2 V high, and at fs_hot five of the seven points fell back to gmin stepping or
+    # left every cell metastable and were taken again with the low nodes held (doc/ci_time.md).
+    load = point.vvdd / point.drawn["vvddm"] if point.drawn["vvddm"] > 0 else 1e9
+    codes = [point.start if code == DEFAULT else code_level(where, code, load) for code in range(8)]
     for code, level in enumerate(codes):
         rsbench.figure(f"vvdd_code{code}_v", level)
     steps = [high - low for low, high in zip(codes, codes[1:])]

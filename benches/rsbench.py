@@ -571,8 +571,8 @@ def array_deck(where, trim=0b100, pd="{vdd}", analysis="", ramp=None, mismatch=F
     return "\n".join(lines)
 
 
-def header_nodes(where, trim):
-    """Node voltages of the header alone at PD = 1, loaded by 1 Gohm in place of the array.
+def header_nodes(where, trim, load=1e9):
+    """Node voltages of the header alone at PD = 1, loaded by a resistor (ohm) in place of the array.
 
     A DC point of header and array started from nothing falls back to source stepping, which
     leaves every cell metastable and can land the clamp in its zero-current state, so the
@@ -580,7 +580,7 @@ def header_nodes(where, trim):
     """
     lines = [includes(where), "vvddm vddm 0 {vdd}", "vhdr vddh 0 {vdd}", "vpd pd 0 {vdd}"]
     lines += [f"vtrim{bit} trim{bit} 0 {where.vdd * (trim >> bit & 1)}" for bit in range(3)]
-    lines += ["xhdr vddm vvdd pd trim0 trim1 trim2 rdy vddh 0 rs_header", "rload vvdd 0 1g",
+    lines += ["xhdr vddm vvdd pd trim0 trim1 trim2 rdy vddh 0 rs_header", f"rload vvdd 0 {load:.4g}",
               f".nodeset v(xhdr.pb)={where.vdd - 0.9:.3g} v(xhdr.nb)=0.45 v(xhdr.ref)=1.3",
               ".control", "op", "print all", "quit", ".endc"]
     text = ngspice(where, f"header_{trim}", "\n".join(lines))
@@ -590,9 +590,10 @@ def header_nodes(where, trim):
     return found
 
 
-def power_down_nodesets(where, trim, prefix="", hold_low=False, words=pattern_word):
-    """Nodesets of header, VVDD and the stored pattern for a DC point in power-down."""
-    found = header_nodes(where, trim)
+def power_down_nodesets(where, trim, prefix="", hold_low=False, words=pattern_word, load=1e9):
+    """Nodesets of header, VVDD and the stored pattern for a DC point in power-down, from the
+    header's own point with load (ohm) in place of the array."""
+    found = header_nodes(where, trim, load)
     level = found.pop("vvdd")
     lines = [".nodeset " + " ".join(f"v({prefix}{name})={value:.5g}" for name, value in found.items())]
     lines.append(f".nodeset v({prefix}vvdd)={level:.5g}")
@@ -629,16 +630,17 @@ def fell_back(text):
     return FALLBACK.search(text) is not None
 
 
-def power_down_run(where, trim, tag, control, mismatch=False, words=pattern_word, holds=(False, True)):
+def power_down_run(where, trim, tag, control, mismatch=False, words=pattern_word, holds=(False, True), load=1e9):
     """One deck of header and array at a power-down point; control must print the undecided count.
     It is a list of control lines, or a function of hold_low that returns one.
 
     The point is first seeded on the high nodes alone. Where Newton fails from there, ngspice
     steps gmin and can leave every cell metastable (code 011 at ss_cold), so the run is
-    repeated with each low node held by .ic as well, which costs about twice the CPU.
+    repeated with each low node held by .ic as well, which costs about twice the CPU. load is
+    the resistor that stands for the array in the header's own point, which seeds VVDD.
     """
     for hold_low in holds:
-        lines = power_down_nodesets(where, trim, hold_low=hold_low, words=words)
+        lines = power_down_nodesets(where, trim, hold_low=hold_low, words=words, load=load)
         if mismatch:
             # With mismatch the first Newton run needs more than the default 100 iterations,
             # after which ngspice falls into dynamic gmin stepping, unfinished after 7 minutes

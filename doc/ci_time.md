@@ -130,6 +130,33 @@ fs_hot repeated five of its eight codes with the low-node hold (28 minutes), whe
 of commit 6320286 put back, fell into gmin stepping and left every cell undecided in the same way,
 so the extra repeat is not due to the new rs_wdref.
 
+## Power-down points seeded from the array's draw
+
+In the CI run of commit dbb79a0 the retention bench took 33.5 minutes at fs_hot and 22.6 at
+ss_cold, and started 82 minutes into the sign-off, since its rows at those corners are the
+project's own and follow the specification's. At fs_hot five of the seven code points and at
+ss_cold one either fell back to gmin stepping or left all 256 cells metastable, and each was
+taken again with the low nodes held (2 to 10 minutes a repeat). Each point's VVDD was seeded
+from the header alone on 1 Gohm, which at fs_hot lies 0.2 V above the settled level (0.865 V
+against 0.659 V at code 011). A scratch copy of that code's deck with VVDD, the bitlines and the
+high nodes seeded at 0.6587 V found 0.658717 V with every cell decided and no fallback, in 90 s
+of wall time against 1.0 minute for the failed point and 7.4 for its held repeat.
+
+The header's own point now stands a resistor for the array, VVDD over the array's draw from
+VDDM at the default code (1.5 Mohm at fs_hot), so the seed follows the array's load at each
+code. Runs of `signoff sim -j 1 signoff/retsnap.toml retention --corner C` on the circuit of
+commit bd9337b, sharing the machine with four to six other ngspice runs:
+
+| Corner | CI run of dbb79a0 (min) | Held repeats | Seeded from the array's draw (min) | Held repeats | Figures |
+|---|---|---|---|---|---|
+| fs_hot | 33.5 | 5 | 13.2 | 0 | codes within 11 uV, step 26.289 against 26.29 mV, range 204.764 against 204.774 mV |
+| ss_cold | 22.6 | 1 | 18.9 | 0 | codes within 7 uV, step 19.67 mV, range 158.32 against 158.332 mV |
+| ff_hot | 13.5 | 1 (code 001) | 23.2 | 1 (code 011) | codes within 1 uV, step 25.257 mV, range 198.37 against 198.372 mV |
+
+At ff_hot the seed at code 011 lay 0.6 mV from the settled level and Newton still fell into
+gmin stepping, after 3.8 minutes, and the held repeat took 10 minutes on the loaded machine, so
+the bench is not cheaper there; what else fails that point was not looked into.
+
 ## Attempts
 
 - Step-bound corners spaced 1.8 times the bound, and the wake-up bench on eight cycles (commit c468a83): screen bench 45 to 22 minutes, total about 410.
