@@ -155,7 +155,7 @@ commit bd9337b, sharing the machine with four to six other ngspice runs:
 
 At ff_hot the seed at code 011 lay 0.6 mV from the settled level and Newton still fell into
 gmin stepping, after 3.8 minutes, and the held repeat took 10 minutes on the loaded machine, so
-the bench is not cheaper there; what else fails that point was not looked into.
+the bench is not cheaper there. A scratch copy of that point with every low node seeded at 0 V as well (a nodeset, not the .ic hold) still left every cell metastable, after 330 s; what else fails it was not looked into.
 
 ## Attempts
 
