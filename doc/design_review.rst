@@ -233,7 +233,8 @@ Findings on the read and write pulses
 The first macro held a read's row open until SAE and a write's until CLK fell, so every read
 swung a bitline by 1.4 to 1.7 V and the supply current missed its row on the extracted slice.
 A read pulse and a write pulse now bound the swing. One review of that change gave P1 to P5,
-and the screen bench's waveforms gave P6.
+the screen bench's waveforms gave P6, and the power bench with the kit's clock buffer on CLK
+gave P7.
 
 .. list-table::
    :header-rows: 1
@@ -250,15 +251,15 @@ and the screen bench's waveforms gave P6.
      - serious
      - The read pulse and SAE are taps of one chain of kit cells started by the access phase:
        WLEN ends one buffer into the chain, SAE fires a delay cell and a buffer later, and the
-       write's row and WEN end at the third tap. The taps stay high to the end of the phase.
+       write's row and WEN end at the fourth tap. The taps stay high to the end of the phase.
      - ``access`` bench at every corner (wrong reads, SAE before its word line); rsbench
        checks that WLEN and SAE rose inside each read's step-bounded window.
    * - P2
      - A supply-current target of 30 uA cannot be reached by pulses, because a write swings
        one line of each column fully and the periphery draws about 2 pC a read.
      - moderate
-     - Design target 43 uA. PCHB falls at the third tap once the row is down, which ends the
-       written line's float.
+     - Design target 43 uA. PCHB falls at the third tap in a read and the fourth in a write once
+       the row is down, which ends the written line's float.
      - ``power`` bench at tt, row supply_current, with write_charge_pc and read_charge_pc;
        ``make powersplit`` for the split by block group (doc/power_split.md).
    * - P3
@@ -288,3 +289,9 @@ and the screen bench's waveforms gave P6.
        rs_wdref holds WDG at VDD again as soon as TMR falls.
      - ``screen`` and ``function`` benches, rows screen_line_peak and function_line_peak
        (VDD + 0.1 V). Still unmet, see signoff/pending.
+   * - P7
+     - A write's row opened with WEN, before the written line fell; with CLK through a
+       clkbuf_4, 52.1 uA.
+     - moderate
+     - Row opens at the second tap; WEN waits for PCHB.
+     - ``power`` bench, CLK through a clkbuf_4.

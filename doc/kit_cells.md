@@ -1,7 +1,7 @@
 # Kit cells from their extracted layout
 
-Every sky130_fd_sc_hd cell in the macro benches (22 cells of rs_ctrl, rs_rowdec, rs_dio and the
-pin drivers) is simulated from its extracted layout, capacitance only, as the slice's own
+Every sky130_fd_sc_hd cell in the macro benches (24 cells of rs_ctrl, rs_rowdec, rs_dio and the
+pin drivers, and the clkbuf_4 that drives CLK in the power bench) is simulated from its extracted layout, capacitance only, as the slice's own
 configuration already did. Each is a `[[cell]]` entry of signoff/retsnap.toml with
 `parasitics = "c"` and an empty `schematic`, so the [library] schematic path does not apply.
 The kit's plain SPICE has no junction areas and no wiring, and three clkdlybuf4s50_1 in a row

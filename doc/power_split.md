@@ -1,15 +1,37 @@
 # Supply current by block group
 
 The supply-current row is judged on the sum of I(VDD) and I(VDDM), which does not say which
-blocks draw the charge. `make powersplit` runs the power bench's stimulus (10 MHz, writes of
-0x5555 and 0xAAAA to row 5 with a read after each, four warm-up cycles and four measured ones)
-on a copy of the top subcircuit in which the VDD pin of every instance is fed through a 0 V
+blocks draw the charge. `make powersplit` runs the power bench's row stimulus (10 MHz, writes of
+0x5555 and 0xAAAA to row 5 with a read after each, four warm-up cycles and four measured ones,
+CLK through a sky130_fd_sc_hd__clkbuf_4 and every other pin through a buf_2) on a copy of the top subcircuit in which the VDD pin of every instance is fed through a 0 V
 source of its block group. The copy is written into the run folder from spice/retsnap.spice at
 run time, so it always follows the top. VDDM feeds only the header, and through it the array,
 so its source stands for both. The average is taken over the four measured cycles, and the charge
 of a write or a read cycle is the mean over the two cycles of that kind, from one rising edge to
 the next. The run fails when the groups do not add up to the supplies' own current within 0.1%,
 or when a read returns the wrong word.
+
+## Split at tt with the write's row at the second tap
+
+Run: `make powersplit` on the circuit of commit SPLIT_COMMIT, in which a write's row opens from the
+second tap of the pulse chain and WEN waits for PCHB (doc/read_pulse.md), CLK through a clkbuf_4,
+extracted slice and kit cells.
+
+| Blocks | Current (uA) | Write cycle (pC) | Read cycle (pC) |
+|---|---|---|---|
+| 16 slices | 23.78 | 3.112 | 1.648 |
+| rs_ctrl | 14.17 | 1.253 | 1.574 |
+| 16 rs_dio | 8.60 | 0.710 | 1.014 |
+| rs_rowdec | 2.81 | 0.296 | 0.268 |
+| rs_header (VDD pin) | 0.03 | 0.003 | 0.003 |
+| rs_wdref (VDD pin) | 0.00 | 0.000 | 0.000 |
+| VDDM (header and array) | 1.04 | 0.209 | 0.001 |
+| Sum | 50.43 | 5.583 | 4.507 |
+
+The sum is over the 50 uA of supply_current (signoff/pending). Against the split of commit
+9911875 below, taken with CLK through a buf_2, the slices draw 0.83 uA less, rs_ctrl 1.03 uA
+more, VDDM 0.39 uA more, in the write, and rs_dio 0.19 uA more. The tables below are of earlier
+circuits, with CLK through a buf_2.
 
 ## Split at tt before the pulses
 

@@ -1,32 +1,34 @@
 # Read and write pulses
 
-A read opens its row for a short pulse and a write for a longer one, both set by one chain of kit cells in rs_ctrl that starts with the access phase (`normal`). The chain is buf_2, clkdlybuf4s50, clkdlybuf4s50, and its taps stay high to the end of the phase.
+A read opens its row for a short pulse and a write for a longer one, both set by one chain of kit cells in rs_ctrl that starts with the access phase (`normal`). The chain is buf_2, clkdlybuf4s50, clkdlybuf4s50, clkdlybuf4s50, and its taps stay high to the end of the phase.
 
 | Tap | Cell after the phase | Read | Write |
 |---|---|---|---|
-| pulse1, with the read signal | buf_2 | cuts WLEN (a21o into the and2b_4 that drives WLEN) | |
-| pulse2 and a buf_2 | clkdlybuf4s50 | SAE (and2 with the read signal, buf_8) | |
-| pulse3 | clkdlybuf4s50 | releases the precharge hold | cuts WLEN, and with it WEN, and releases the precharge hold |
+| (the phase) | | opens WLEN (B input of the and2b_4) | opens WEN (and3_4 of the access hold, the latched WE and PCHB) |
+| pulse1, with the read signal | buf_2 | cuts WLEN (A1 and A2 of the a21o into the and2b_4's inverted input) | |
+| pulse2 | clkdlybuf4s50 | SAE (buf_2, and2 with the read signal, buf_8) | opens WLEN: the write's wait (and2b_1 of the latched WE and this tap) falls, and with it the or2 into the a21o's B1 |
+| pulse3 | clkdlybuf4s50 | releases the access hold (mux2 on the latched WE into an and2b_1) | runs on to the fourth tap through an and2 with the latched WE |
+| pulse4 | clkdlybuf4s50, in a write only | | cuts WLEN through the or2, and releases the access hold, which closes WEN |
 
-WEN is WLEN and the latched WE, so it closes with the row. PCHB, which keeps the precharge off, stays high while the hold is set, while WLREP shows a row open, from two delay cells after WD rises to two after it falls, and while PD is set. The read's row pulse is a few hundred picoseconds, so WLEN is an and2b_4 and the high predecode of rs_rowdec is a32o_2. On 1x gates the pulse was lost at ff_hot (doc/failures/read-pulse-lost-in-decoder.md).
+A write's driver thus pulls its line down before the row opens, so the cell opens onto a line that is already low and the other line is drained only while the cell flips. WEN waits for PCHB, so the write drivers never pull against a precharge that is still on. In the power bench at tt (CLK through a clkbuf_4) a write's WLEN rises 3.16 ns after the edge, 1.07 ns later than a read's at 2.09 ns, and is high for 0.95 ns; a read's is high for 0.26 ns. PCHB, which keeps the precharge off, stays high while the access hold is set, while WLREP shows a row open, from two delay cells after WD rises to two after it falls, and while PD is set. The read's row pulse is a few hundred picoseconds, so WLEN is an and2b_4 and the high predecode of rs_rowdec is a32o_2. On 1x gates the pulse was lost at ff_hot (doc/failures/read-pulse-lost-in-decoder.md). The phase, pulse1 and the read signal carry no gate that a read does not need, since each gate added on them moved the read's split (doc/failures/write-row-opens-with-precharge.md).
 
 ## Timing at each corner
 
-Scratch copies of the access bench's deck at each corner, with the final rs_ctrl and a 20 ps step over every access (the deck builder of `benches/access.py`, extracted slice and extracted kit cells). Times are from the clock's rising edge at VDD/2, except where a level is given.
+Scratch copies of the access bench's deck at each corner, with the rs_ctrl of commit 9911875 and a 20 ps step over every access (the deck builder of `benches/access.py`, extracted slice and extracted kit cells). Times are from the clock's rising edge at VDD/2, except where a level is given.
 
-| Corner | Read row open (ns) | Row width (ps) | Row below 0.2 V to SAE at 0.2 V (ps) | Split at SAE (mV) | WL to SAO (ns) | Write row open (ns) | Written cell crosses (ns after WL, share of the pulse) |
-|---|---|---|---|---|---|---|---|
-| tt | 2.38 to 2.66 | 270 to 283 | 143 | 424 to 445 | 0.95 | 2.38 to 3.69 | 0.31, 0.24 |
-| ss_cold | 3.41 to 3.93 | 512 to 520 | 281 | 570 to 572 | 1.65 | 3.42 to 5.63 | 0.49, 0.22 |
-| ff_hot | 1.75 to 1.95 | 194 to 200 | 85 | 421 to 436 | 0.69 | 1.76 to 2.71 | 0.24, 0.26 |
-| sf_cold | 3.36 to 3.81 | 440 to 449 | 270 | 710 to 718 | 1.47 | 3.37 to 5.39 | 0.39, 0.19 |
-| fs_hot | 2.95 to 3.23 | 273 to 276 | 218 | 223 to 224 | 1.11 | 2.96 to 4.49 | 0.43, 0.28 |
+| Corner | Read row open (ns) | Row width (ps) | Row below 0.2 V to SAE at 0.2 V (ps) | Split at SAE (mV) | WL to SAO (ns) |
+|---|---|---|---|---|---|
+| tt | 2.38 to 2.66 | 270 to 283 | 143 | 424 to 445 | 0.95 |
+| ss_cold | 3.41 to 3.93 | 512 to 520 | 281 | 570 to 572 | 1.65 |
+| ff_hot | 1.75 to 1.95 | 194 to 200 | 85 | 421 to 436 | 0.69 |
+| sf_cold | 3.36 to 3.81 | 440 to 449 | 270 | 710 to 718 | 1.47 |
+| fs_hot | 2.95 to 3.23 | 273 to 276 | 218 | 223 to 224 | 1.11 |
 
-SAE reaches VDD/2 0.29 to 0.62 ns after the row is below 0.2 V. In every cycle PCHB rises 0.09 to 0.21 ns before the row opens. In a read it falls 0.5 to 1.4 ns after SAE, and in a write 0.9 to 2.2 ns after WEN has closed, once WLREP is below 0.2 V. The crossing is that of bit 0 in whichever of the two writes changed its cell (the other wrote the value the cell already held), without mismatch. The write-pulse bench (`write_pulse`) takes it with the kit's mismatch on one column at sf_cold.
+SAE reaches VDD/2 0.29 to 0.62 ns after the row is below 0.2 V. In every cycle PCHB rises 0.09 to 0.21 ns before the row opens, and in a read it falls 0.5 to 1.4 ns after SAE. A read passes the same gates in the present rs_ctrl, where the row of a write opens later (above); with it the access bench gave ACCESS_SPLITS, against 414, 416 and 218 mV at tt, ff_hot and fs_hot in the CI run of commit dbb79a0. On a read's path the present rs_ctrl differs only in that WLEN no longer drives WEN's gate and the second tap drives one more gate; which of the two moved the split by about 8 mV was not looked into. The write-pulse bench (`write_pulse`) takes a write with the kit's mismatch on one column at sf_cold.
 
 ## The spread of the split
 
-The split at SAE runs from 223 mV at fs_hot to 718 mV at sf_cold in the decks above, 3.2 times, although the plan expected sf_cold to be the corner of least split. The row pulse set by kit cells is 1.6 times longer at sf_cold than at fs_hot, and the cell's read current, which takes the low line down at about 1.6 V/ns at sf_cold and 0.8 V/ns at fs_hot, is twice as large there, so both move the split the same way. The plan's window of 130 to 500 mV is 3.85 times wide. The fastest corner, ff_hot, splits 436 mV at most, under 500. At ss with 1.98 V and 0 C, a crossing corner, the access bench gave 537 to 553 mV with the final read path (`signoff sim benches/crossings/crossings.toml access --corner ss_cold_high`, with the SAE buffer and the hold still on a fourth tap, which do not touch a read's row).
+The split at SAE runs from 223 mV at fs_hot to 718 mV at sf_cold in the decks above, 3.2 times, although the plan expected sf_cold to be the corner of least split. The row pulse set by kit cells is 1.6 times longer at sf_cold than at fs_hot, and the cell's read current, which takes the low line down at about 1.6 V/ns at sf_cold and 0.8 V/ns at fs_hot, is twice as large there, so both move the split the same way. The plan's window of 130 to 500 mV is 3.85 times wide. The fastest corner, ff_hot, splits 436 mV at most, under 500. At ss with 1.98 V and 0 C, a crossing corner, the access bench gave 537 to 553 mV with the read path of commit 9911875, and was not run again on the present rs_ctrl (`signoff sim benches/crossings/crossings.toml access --corner ss_cold_high`, with the SAE buffer and the hold still on a fourth tap, which do not touch a read's row).
 
 Besides the kept cut, four others were tried (`signoff sim signoff/retsnap.toml access --corner C` at each corner and the crossing command above, extracted slice):
 
