@@ -13,7 +13,7 @@ or when a read returns the wrong word.
 
 ## Split at tt with the write's row at the second tap
 
-Run: `make powersplit` on the circuit of commit SPLIT_COMMIT, in which a write's row opens from the
+Run: `make powersplit` on the circuit of commit d50cff0 (run on its working tree before the commit), in which a write's row opens from the
 second tap of the pulse chain and WEN waits for PCHB (doc/read_pulse.md), CLK through a clkbuf_4,
 extracted slice and kit cells.
 
