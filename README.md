@@ -12,6 +12,16 @@ flips and then freezes, so the level tracks the cell over the corners.
 The macro runs from 1.62 to 1.98 V and 0 to 70 C with a clock of up to 50 MHz. Every block is
 built from nfet_01v8, pfet_01v8 and sky130_fd_sc_hd cells.
 
+In power-down (PD high) the header's clamp holds VVDD at the retention level that TRIM[2:0]
+sets. PD may first rise 0.9 ms after VDD and VDDM have reached their level: the clamp's
+reference charges only after power-up, and a power-down entered before it has charged leaves
+VVDD unheld, so the data written before it can be lost (doc/header_startup.md, Clamp
+start-up). After PD falls, two flops clocked by CLK set RDY once VVDD is good (VGOOD), and the
+first access is taken at the next rising edge, so the first correct read comes up to three
+clock periods after VGOOD, plus the access. The wake-up figures below are at 50 MHz. At 10 MHz
+a wake-up whose PD falls just after a rising edge waits three periods of 100 ns and the access,
+and so fails the 300 ns limit.
+
 ```
  CLK CE WE TM A[3:0]          PD TRIM[2:0]               VDDM
         |                        |                         |

@@ -4,6 +4,8 @@
 
 In power-down rs_header holds VVDD with a 200/1 nfet follower (MF) from VDDM. Its gate, ref, sits on a stack of three diode-connected nfets fed with about 9 nA from a beta multiplier, and each trim bit switches a wider diode across one stack device. The multiplier's resistor is a chain of triode nfets gated by VDD, and MST pulls pb down while ref is low so that the core cannot rest at zero current. MCR holds ref through the entry to power-down, and it also slows the first charge of ref after power-up to between 0.17 and 0.35 ms.
 
+PD may first rise 0.9 ms after VDD and VDDM have reached their level. In the startup bench, whose supplies ramp from 0 V in 10 us with PD high, VVDD comes within 5 mV of its settled level, once the reference has charged, 0.32 ms after the ramp starts at ff_hot, 0.49 ms at fs_hot, 0.51 ms at tt, 0.80 ms at ss_cold and 0.88 ms at sf_cold (the bench's power-up waveform in the CI run of commit dbb79a0). A power-down entered earlier leaves VVDD unheld. No bench raises PD from active at that time.
+
 The trim switches are static gates with no state of their own. The code on TRIM[2:0] therefore sets the stack whatever the order of the supplies and the pins.
 
 The startup bench ramps every supply and pin from 0 V in 10 us with PD high and no operating point, runs to 3 ms, and compares the settled VVDD with the level reached on entry from active. Both halves switch on the kit's mismatch with the seed of signoff's header, and the deck keeps one instance order, so both draw the same devices. Each half prints the threshold shift of four devices (one in the header, three in the array), and the bench stops when they differ.
