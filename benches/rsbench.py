@@ -25,8 +25,10 @@ TEST_STEP = 80e-12
 WLEN_DELAY = {"tt": 2.04e-9, "ss_cold": 3.07e-9, "ff_hot": 1.48e-9, "sf_cold": 3.21e-9, "fs_hot": 2.52e-9}
 SAE_DELAY = {"tt": 3.10e-9, "ss_cold": 4.80e-9, "ff_hot": 2.30e-9, "sf_cold": 4.78e-9, "fs_hot": 3.75e-9}
 WLEN_BEFORE, SAE_AFTER = 0.2e-9, 0.5e-9
-# The kit cell that drives CLK in a deck, and how much earlier than with the buf_2 of the table
-# above a read's WLEN may rise behind it; a read's bounded window starts that much earlier.
+# The kit cell that drives CLK in a deck, and how much earlier a read's bounded window starts
+# behind it than behind the buf_2 of the table above. This is an allowance: at tt a read's WLEN
+# rose 2.09 ns after the edge behind the clkbuf_4 (power bench) against 2.12 ns behind the buf_2
+# (access bench), and every run checks that WLEN and SAE rose inside the window.
 CLOCK_DRIVERS = {"sky130_fd_sc_hd__buf_2": 0.0, "sky130_fd_sc_hd__clkbuf_4": 0.5e-9}
 # Where the test pulse ends (TMR falls, a flip time after FROZEN) after the rising edge, from the
 # screens of the function bench (test_end_ns), which end later than those of the screen bench.

@@ -3,19 +3,21 @@
 The supply-current row is judged on the sum of I(VDD) and I(VDDM), which does not say which
 blocks draw the charge. `make powersplit` runs the power bench's row stimulus (10 MHz, writes of
 0x5555 and 0xAAAA to row 5 with a read after each, four warm-up cycles and four measured ones,
-CLK through a sky130_fd_sc_hd__clkbuf_4 and every other pin through a buf_2) on a copy of the top subcircuit in which the VDD pin of every instance is fed through a 0 V
-source of its block group. The copy is written into the run folder from spice/retsnap.spice at
-run time, so it always follows the top. VDDM feeds only the header, and through it the array,
-so its source stands for both. The average is taken over the four measured cycles, and the charge
-of a write or a read cycle is the mean over the two cycles of that kind, from one rising edge to
-the next. The run fails when the groups do not add up to the supplies' own current within 0.1%,
-or when a read returns the wrong word.
+CLK through a sky130_fd_sc_hd__clkbuf_4 and every other pin through a buf_2) on a copy of the
+top subcircuit in which the VDD pin of every instance is fed through a 0 V source of its block
+group. The copy is written into the run folder from spice/retsnap.spice at run time, so it
+always follows the top. VDDM feeds only the header, and through it the array, so its source
+stands for both. The average is taken over the four measured cycles, and the charge of a write
+or a read cycle is the mean over the two cycles of that kind, from one rising edge to the next.
+The run fails when the groups do not add up to the supplies' own current within 0.1%, or when a
+read returns the wrong word.
 
 ## Split at tt with the write's row at the second tap
 
-Run: `make powersplit` on the circuit of commit d50cff0 (run on its working tree before the commit), in which a write's row opens from the
-second tap of the pulse chain and WEN waits for PCHB (doc/read_pulse.md), CLK through a clkbuf_4,
-extracted slice and kit cells.
+Run: `make powersplit` on the circuit of commit d50cff0 (on a copy of its working tree before
+the commit, with the same devices), in which a write's row opens from the second tap of the
+pulse chain and WEN waits for PCHB (doc/read_pulse.md), CLK through a clkbuf_4, extracted slice
+and kit cells.
 
 | Blocks | Current (uA) | Write cycle (pC) | Read cycle (pC) |
 |---|---|---|---|
@@ -30,8 +32,8 @@ extracted slice and kit cells.
 
 The sum is over the 50 uA of supply_current (signoff/pending). Against the split of commit
 9911875 below, taken with CLK through a buf_2, the slices draw 0.83 uA less, rs_ctrl 1.03 uA
-more, VDDM 0.39 uA more, in the write, and rs_dio 0.19 uA more. The tables below are of earlier
-circuits, with CLK through a buf_2.
+more, VDDM 0.39 uA more (in the write, when the cells flip) and rs_dio 0.19 uA more. The tables
+below are of earlier circuits, with CLK through a buf_2.
 
 ## Split at tt before the pulses
 

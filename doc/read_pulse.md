@@ -24,7 +24,7 @@ Scratch copies of the access bench's deck at each corner, with the rs_ctrl of co
 | sf_cold | 3.36 to 3.81 | 440 to 449 | 270 | 710 to 718 | 1.47 |
 | fs_hot | 2.95 to 3.23 | 273 to 276 | 218 | 223 to 224 | 1.11 |
 
-SAE reaches VDD/2 0.29 to 0.62 ns after the row is below 0.2 V. In every cycle PCHB rises 0.09 to 0.21 ns before the row opens, and in a read it falls 0.5 to 1.4 ns after SAE. A read passes the same gates in the present rs_ctrl, where the row of a write opens later (above); with it the access bench gave ACCESS_SPLITS, against 414, 416 and 218 mV at tt, ff_hot and fs_hot in the CI run of commit dbb79a0. On a read's path the present rs_ctrl differs only in that WLEN no longer drives WEN's gate and the second tap drives one more gate; which of the two moved the split by about 8 mV was not looked into. The write-pulse bench (`write_pulse`) takes a write with the kit's mismatch on one column at sf_cold.
+SAE reaches VDD/2 0.29 to 0.62 ns after the row is below 0.2 V. In every cycle PCHB rises 0.09 to 0.21 ns before the row opens, and in a read it falls 0.5 to 1.4 ns after SAE. A read passes the same gates in the present rs_ctrl, where the row of a write opens later (above); with it the access bench gave ACCESS_SPLITS, against 414, 416 and 218 mV at tt, ff_hot and fs_hot in the CI run of commit dbb79a0. On the gates that set a read's row, the present rs_ctrl differs only in that WLEN no longer drives WEN's gate and the second tap drives one more gate; which of the two moved the split by about 8 mV was not looked into. The write-pulse bench (`write_pulse`) takes a write with the kit's mismatch on one column at sf_cold.
 
 ## The spread of the split
 
