@@ -46,8 +46,9 @@ xtest tm_q ce_q pd_n VSS VSS VDD VDD test sky130_fd_sc_hd__and3_1
 * opens with the phase, and its row only from the second tap, through four
 * gates (1.07 ns after a read's row at tt), so the written line is down
 * before the cell opens and the other line is drained only while the cell
-* flips. The write's row and WEN close at the fourth tap (a row of 0.95 ns
-* at tt). The chain is not cut by its own taps, so each tap stays high to
+* flips. The write's row and WEN close at the fifth tap: the row's opening
+* takes about a delay cell, and at ss_cold a close at the fourth tap left a
+* row of 0.57 ns, or none. The chain is not cut by its own taps, so each tap stays high to
 * the end of the phase and needs no latch. The read's row pulse is a few
 * hundred picoseconds, so WLEN and the high predecode are strong gates that
 * pass it whole (on 1x gates it was lost at ff_hot).
@@ -55,19 +56,21 @@ xread we_q normal VSS VSS VDD VDD read sky130_fd_sc_hd__and2b_1
 xpulse1 normal VSS VSS VDD VDD pulse1 sky130_fd_sc_hd__buf_2
 xpulse2 pulse1 VSS VSS VDD VDD pulse2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xpulse3 pulse2 VSS VSS VDD VDD pulse3 sky130_fd_sc_hd__clkdlybuf4s50_1
-* The fourth tap runs in a write alone, so a read does not switch it.
+* The fourth and fifth taps run in a write alone, so a read does not switch
+* them.
 xwtap pulse3 we_q VSS VSS VDD VDD pulse3w sky130_fd_sc_hd__and2_1
 xpulse4 pulse3w VSS VSS VDD VDD pulse4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xpulse5 pulse4 VSS VSS VDD VDD pulse5 sky130_fd_sc_hd__clkdlybuf4s50_1
 * write_wait holds a write's row shut until the second tap. It is set from
 * the clock edge, long before the phase, and is always low in a read. It
-* enters the cut through the a21o's B1 input with the fourth tap, so a read's
+* enters the cut through the a21o's B1 input with the fifth tap, so a read's
 * row opens through WLEN's B input and closes through A1 and A2 alone. The
 * read's pulse is set by the phase, pulse1 and the read signal, so none of
 * them carries a gate that a read does not need: a third input on WLEN, an
 * a211o for the cut, or one more gate on the phase and the read signal each
 * moved the least split at fs_hot by 56 to 102 mV.
 xwait pulse2 we_q VSS VSS VDD VDD write_wait sky130_fd_sc_hd__and2b_1
-xwshut pulse4 write_wait VSS VSS VDD VDD write_shut sky130_fd_sc_hd__or2_1
+xwshut pulse5 write_wait VSS VSS VDD VDD write_shut sky130_fd_sc_hd__or2_1
 xcut pulse1 read write_shut VSS VSS VDD VDD cut sky130_fd_sc_hd__a21o_1
 xwlen cut normal VSS VSS VDD VDD WLEN sky130_fd_sc_hd__and2b_4
 
@@ -77,14 +80,14 @@ xsaegate read sae_tap VSS VSS VDD VDD sae_int sky130_fd_sc_hd__and2_1
 xsaebuf sae_int VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
 
 * The access hold keeps the precharge off from the phase to the third tap
-* in a read, after SAE has risen, and to the fourth in a write, when WEN and
+* in a read, after SAE has risen, and to the fifth in a write, when WEN and
 * the row close; WLREP keeps it off until the row is down. WEN is the hold
 * and the latched WE, so it opens with the phase, and PCHB, so the write
 * driver never pulls against a precharge that is still on (with WEN rising
 * 11 ps after PCHB the supply current at tt was 0.4 uA higher). The
 * amplifiers' isolation devices are off while SAE is high, so the latch never
 * sees the precharge.
-xholdtap pulse3 pulse4 we_q VSS VSS VDD VDD hold_tap sky130_fd_sc_hd__mux2_1
+xholdtap pulse3 pulse5 we_q VSS VSS VDD VDD hold_tap sky130_fd_sc_hd__mux2_1
 xhold hold_tap normal VSS VSS VDD VDD access_hold sky130_fd_sc_hd__and2b_1
 xwen access_hold we_q PCHB VSS VSS VDD VDD WEN sky130_fd_sc_hd__and3_4
 
