@@ -251,14 +251,14 @@ gave P7.
      - serious
      - The read pulse and SAE are taps of one chain of kit cells started by the access phase:
        WLEN ends one buffer into the chain, SAE fires a delay cell and a buffer later, and the
-       write's row and WEN end at the fourth tap. The taps stay high to the end of the phase.
+       write's row and WEN end at the fifth tap. The taps stay high to the end of the phase.
      - ``access`` bench at every corner (wrong reads, SAE before its word line); rsbench
        checks that WLEN and SAE rose inside each read's step-bounded window.
    * - P2
      - A supply-current target of 30 uA cannot be reached by pulses, because a write swings
        one line of each column fully and the periphery draws about 2 pC a read.
      - moderate
-     - Design target 43 uA. PCHB falls at the third tap in a read and the fourth in a write once
+     - Design target 43 uA. PCHB falls at the third tap in a read and the fifth in a write once
        the row is down, which ends the written line's float.
      - ``power`` bench at tt, row supply_current, with write_charge_pc and read_charge_pc;
        ``make powersplit`` for the split by block group (doc/power_split.md).

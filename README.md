@@ -49,15 +49,23 @@ and so fails the 300 ns limit.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-25 (commit dbb79a0). Every macro bench
+Figures from the clean-clone run of `.ci/run` of commit e816ffd on 2026-12-25, which was stopped
+when its session ended, before its verdict, over 98 minutes into the sign-off. The runs that had
+ended 98 minutes in give the function, access, hold, start-up, detect75 and supply-current rows,
+the wake-up row but at sf_cold and the retention rows at tt and ff_hot; every one of them met its
+row where the run of dbb79a0 had met it, with the same figure where the table did not change. The other figures (retention at the other corners, the
+write crossing, the read SNM and offset statistics and the screen bench's table) are from the
+clean-clone run of commit dbb79a0, which had the earlier rs_ctrl. Every macro bench
 simulates the column slice and every kit cell from their extraction (capacitance only,
 doc/kit_cells.md); our other blocks are schematic netlists (xschem leaf cells, SPICE levels
 above). The clock ran at 50 MHz in every
 macro bench except power (10 MHz), and test cycles had a clock-high time of 120 ns. The
-sign-off verdict was SIGNOFF FAIL for `retsnap.toml`, with the rows of `signoff/pending` and
-supply_current failing, and SIGNOFF PASS for `rs_slice.toml`. A read opens its row for a
-pulse of 0.19 to 0.52 ns and a write for about 1 to 2 ns, from one chain of kit cells in
-rs_ctrl (doc/read_pulse.md).
+wake-up takes up to three clock periods after VGOOD plus the access, so its figures hold at
+50 MHz; at 10 MHz a wake-up whose PD falls just after a rising edge fails the 300 ns limit. The run
+of dbb79a0 ended in SIGNOFF FAIL for `retsnap.toml`, with the rows of `signoff/pending` and
+supply_current failing, and SIGNOFF PASS for `rs_slice.toml`. A read opens its row for a pulse of a few hundred
+picoseconds, and a write opens its row after its written line is down and holds it for about
+1 to 2 ns, from one chain of kit cells in rs_ctrl (doc/read_pulse.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -65,11 +73,11 @@ rs_ctrl (doc/read_pulse.md).
 | bridged cell flips at 5/3 | 1 or more | 1 | 1 | 1 | 1 | 1 |
 | bridged cell flips at 3/5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | nominal cells flipped at 5/3 | 0 | 0 | 0 | 0 | 0 | 0 |
-| VVDD sag in a test pulse (mV) | 50 | 26.3 | 16.8 | 41.0 | 14.4 | 26.8 |
+| VVDD sag in a test pulse (mV) | 50 | 26.3 | 16.8 | 40.9 | 14.4 | 26.8 |
 | bitline or WDG above VDD, function bench (mV) | 100 | 414 | 324 | 512 | 350 | 343 |
-| access, WL to SAO or SAOB (ns) | 5 | 0.95 | 1.66 | 0.69 | 1.47 | 1.11 |
-| least bitline split at SAE (mV) | 100 or more | 414 | 557 | 416 | 696 | 218 |
-| largest bitline split at SAE (mV) | 500 at ff_hot | 427 | 566 | 426 | 699 | 223 |
+| access, WL to SAO or SAOB (ns) | 5 | 0.97 | 1.69 | 0.71 | 1.51 | 1.14 |
+| least bitline split at SAE (mV) | 100 or more | 418 | 571 | 428 | 705 | 218 |
+| largest bitline split at SAE (mV) | 500 at ff_hot | 443 | 574 | 444 | 729 | 226 |
 | written cell's crossing, share of the write pulse, 5 mismatch samples | 0.5 at sf_cold | | | | 0.223 | |
 | read SNM, worst of 64 x 4 cells, worst corner (mV) | 60 | 281.9 at sf_cold | | | | |
 | sense amplifier offset sigma, 64 samples, worst corner (mV) | 15 | 12.53 at fs_hot | | | | |
@@ -79,7 +87,7 @@ rs_ctrl (doc/read_pulse.md).
 | of which rs_wdref's VDD (nA) | | 0.38 | 0.31 | 4.77 | 0.33 | 1.99 |
 | clamp start-up split (mV) | 20 | 0.010 | 0.009 | 0.000 | 0.045 | 0.000 |
 | wake-up to first correct read (ns) | 300 | 68.7 | 70.9 | 67.8 | 70.6 | 69.7 |
-| supply current, 10 MHz R/W (uA) | 50 at tt | 50.004 (unmet) | | | | |
+| supply current, 10 MHz R/W, CLK through a clkbuf_4 (uA) | 50 at tt | 51.143 (unmet) | | | | |
 | stretch: bridged cell at 75% flagged | 1 or more | 1 | 0 | 0 | 0 | 0 |
 | stretch: nominal flips in the 75% screen | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -93,10 +101,12 @@ rs_ctrl (doc/read_pulse.md).
 | bitline or WDG above VDD (mV) | 100 | 432 | 342 | 534 | 376 | 358 |
 
 The retention current counts VDDM, the header's own VDD and rs_wdref's VDD, since the replica
-column's cells sit on VVDD with the array. The supply current draws 5.62 pC in a write cycle and
-4.38 pC in a read cycle, 0.004 uA over its limit. With every step bound halved it reads
-50.14 uA, and 50.08 uA on the circuit of commit 6320286, whose CI figure of 49.7 uA had met the
-row (doc/step_check.md). Its split by block group is in doc/power_split.md. The planted SAE
+column's cells sit on VVDD with the array. The supply current is the power bench's row
+stimulus at 10 MHz and tt (writes of 0x5555 and 0xAAAA to row 5, each followed by a read), with
+CLK through the kit's sky130_fd_sc_hd__clkbuf_4 and every other pin through a buf_2: 51.143 uA,
+5.725 pC in a write cycle and 4.508 pC in a read cycle, over its 50 uA limit (signoff/pending).
+The deck with the address changing on every cycle had not ended when the run was stopped; on the circuit of commit d50cff0, whose write row closed one delay cell earlier, it read 51.754 uA. Its split by block group is in
+doc/power_split.md. The planted SAE
 fault gave 32 wrong reads and a failing access time at every corner.
 
 The screen rows of the project's own come from the `screen` bench on one extracted slice, a
@@ -107,8 +117,9 @@ allowed). At the start of a test cycle WDG's fast rise still lifts the bitline p
 replica's most, 0.34 to 0.53 V above VDD, although the precharge is now held on while WDG
 rises (VDD + 0.1 V allowed). The largest split at SAE is 553 mV at ss with 1.98 V, a crossing
 corner, over the plan's 500 mV. The 75% stretch screen flags the bridged cell at tt only. The
-sign-off took about 127 minutes of wall time on 8 cores at 2.0 GHz and about 595 CPU minutes by
-its run folders' times, over its 150-minute aim and over the 120 minutes of a CI run
+run of e816ffd had not finished after 98 minutes of sign-off on 8 cores at 2.0 GHz, and the
+run of dbb79a0 took about 127 minutes of wall time and about 595 CPU minutes by its run folders'
+times, over its 150-minute aim and over the 120 minutes of a CI run
 (doc/ci_time.md). These stand in `signoff/pending` or are
 reported as they stand, with their causes in doc/screen.md, doc/read_pulse.md and
 doc/ci_time.md.

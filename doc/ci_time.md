@@ -130,6 +130,22 @@ fs_hot repeated five of its eight codes with the low-node hold (28 minutes), whe
 of commit 6320286 put back, fell into gmin stepping and left every cell undecided in the same way,
 so the extra repeat is not due to the new rs_wdref.
 
+## Clean-clone run of commit e816ffd
+
+`.ci/run` on a clean clone of commit e816ffd (2026-12-25, 8 cores at 2.0 GHz, six jobs at once,
+nothing else on the machine) was started at 14:44 and stopped when its session ended, so it gave no verdict. 98 minutes into
+the sign-off every function, detect75, access, snm, hold and start-up run and four of the five
+wake-up runs had ended, every row met where the run of dbb79a0 had met it, and the wake-up run at
+sf_cold, the power bench's address deck, the retention bench at ss_cold, sf_cold and fs_hot, the
+screen, write-pulse, sense amplifier offset and replica benches and both faults had not ended or
+not started. By the run folders' times it had used about 566 CPU minutes by then: function 309,
+wake-up 83, start-up 66, retention 51, access 22, power 9, snm 9, detect75 9 and hold 8. The five function runs
+took 59 to 65 minutes each, against 57 to 62 in the run of dbb79a0. The retention bench at
+ff_hot, seeded from the array's draw, took 29 minutes, with one code repeated under the low-node
+hold. Since the specification's rows run first and the power bench's two decks come last among
+them, the power bench started 80 minutes in. The project's retention and screen rows follow it,
+so the sign-off would have run past the 120 minutes that a CI run may take.
+
 ## Power-down points seeded from the array's draw
 
 In the CI run of commit dbb79a0 the retention bench took 33.5 minutes at fs_hot and 22.6 at

@@ -17,7 +17,8 @@ read returns the wrong word.
 Run: `make powersplit` on the circuit of commit d50cff0 (on a copy of its working tree before
 the commit, with the same devices), in which a write's row opens from the second tap of the
 pulse chain and WEN waits for PCHB (doc/read_pulse.md), CLK through a clkbuf_4, extracted slice
-and kit cells.
+and kit cells. There the row closed at the fourth tap; it now closes at a fifth, in a write only,
+and the split was not taken again.
 
 | Blocks | Current (uA) | Write cycle (pC) | Read cycle (pC) |
 |---|---|---|---|

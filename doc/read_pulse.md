@@ -1,6 +1,6 @@
 # Read and write pulses
 
-A read opens its row for a short pulse and a write for a longer one, both set by one chain of kit cells in rs_ctrl that starts with the access phase (`normal`). The chain is buf_2, clkdlybuf4s50, clkdlybuf4s50, clkdlybuf4s50, and its taps stay high to the end of the phase.
+A read opens its row for a short pulse and a write for a longer one, both set by one chain of kit cells in rs_ctrl that starts with the access phase (`normal`). The chain is buf_2 and four clkdlybuf4s50, the last two in a write only, and its taps stay high to the end of the phase.
 
 | Tap | Cell after the phase | Read | Write |
 |---|---|---|---|
@@ -8,9 +8,10 @@ A read opens its row for a short pulse and a write for a longer one, both set by
 | pulse1, with the read signal | buf_2 | cuts WLEN (A1 and A2 of the a21o into the and2b_4's inverted input) | |
 | pulse2 | clkdlybuf4s50 | SAE (buf_2, and2 with the read signal, buf_8) | opens WLEN: the write's wait (and2b_1 of the latched WE and this tap) falls, and with it the or2 into the a21o's B1 |
 | pulse3 | clkdlybuf4s50 | releases the access hold (mux2 on the latched WE into an and2b_1) | runs on to the fourth tap through an and2 with the latched WE |
-| pulse4 | clkdlybuf4s50, in a write only | | cuts WLEN through the or2, and releases the access hold, which closes WEN |
+| pulse4 | clkdlybuf4s50, in a write only | | |
+| pulse5 | clkdlybuf4s50, in a write only | | cuts WLEN through the or2, and releases the access hold, which closes WEN |
 
-A write's driver thus pulls its line down before the row opens, so the cell opens onto a line that is already low and the other line is drained only while the cell flips. WEN waits for PCHB, so the write drivers never pull against a precharge that is still on. In the power bench at tt (CLK through a clkbuf_4) a write's WLEN rises 3.16 ns after the edge, 1.07 ns later than a read's at 2.09 ns, and is high for 0.95 ns; a read's is high for 0.26 ns. PCHB, which keeps the precharge off, stays high while the access hold is set, while WLREP shows a row open, from two delay cells after WD rises to two after it falls, and while PD is set. The read's row pulse is a few hundred picoseconds, so WLEN is an and2b_4 and the high predecode of rs_rowdec is a32o_2. On 1x gates the pulse was lost at ff_hot (doc/failures/read-pulse-lost-in-decoder.md). The phase, pulse1 and the read signal carry no gate that a read does not need, since each gate added on them moved the read's split (doc/failures/write-row-opens-with-precharge.md).
+A write's driver thus pulls its line down before the row opens, so the cell opens onto a line that is already low and the other line is drained only while the cell flips. WEN waits for PCHB, so the write drivers never pull against a precharge that is still on. The row's opening passes four gates after the second tap, the last of them the slow inverted input of WLEN's and2b_4, and takes about a delay cell; a close at the fourth tap left a row of 0.57 ns at ss_cold, or none (doc/failures/write-row-opens-with-precharge.md). In the power bench at tt (CLK through a clkbuf_4, CI run of commit e816ffd) a write's WLEN rises 3.16 ns after the edge, 1.07 ns later than a read's at 2.09 ns, and is high for 1.35 ns; a read's is high for 0.26 ns. PCHB, which keeps the precharge off, stays high while the access hold is set, while WLREP shows a row open, from two delay cells after WD rises to two after it falls, and while PD is set. The read's row pulse is a few hundred picoseconds, so WLEN is an and2b_4 and the high predecode of rs_rowdec is a32o_2. On 1x gates the pulse was lost at ff_hot (doc/failures/read-pulse-lost-in-decoder.md). The phase, pulse1 and the read signal carry no gate that a read does not need, since each gate added on them moved the read's split (doc/failures/write-row-opens-with-precharge.md).
 
 ## Timing at each corner
 
@@ -24,7 +25,7 @@ Scratch copies of the access bench's deck at each corner, with the rs_ctrl of co
 | sf_cold | 3.36 to 3.81 | 440 to 449 | 270 | 710 to 718 | 1.47 |
 | fs_hot | 2.95 to 3.23 | 273 to 276 | 218 | 223 to 224 | 1.11 |
 
-SAE reaches VDD/2 0.29 to 0.62 ns after the row is below 0.2 V. In every cycle PCHB rises 0.09 to 0.21 ns before the row opens, and in a read it falls 0.5 to 1.4 ns after SAE. A read passes the same gates in the present rs_ctrl, where the row of a write opens later (above); with it the access bench gave ACCESS_SPLITS, against 414, 416 and 218 mV at tt, ff_hot and fs_hot in the CI run of commit dbb79a0. On the gates that set a read's row, the present rs_ctrl differs only in that WLEN no longer drives WEN's gate and the second tap drives one more gate; which of the two moved the split by about 8 mV was not looked into. The write-pulse bench (`write_pulse`) takes a write with the kit's mismatch on one column at sf_cold.
+SAE reaches VDD/2 0.29 to 0.62 ns after the row is below 0.2 V. In every cycle PCHB rises 0.09 to 0.21 ns before the row opens, and in a read it falls 0.5 to 1.4 ns after SAE. A read passes the same gates in the present rs_ctrl, where the row of a write opens later (above); with it the access bench gave least splits of 418.3 mV at tt, 427.7 mV at ff_hot and 217.7 mV at fs_hot in the CI run of commit e816ffd, against 414, 416 and 218 mV in the CI run of commit dbb79a0. On the gates that set a read's row, the present rs_ctrl differs only in that WLEN no longer drives WEN's gate and the second tap drives one more gate; which of the two moved the split by up to 12 mV was not looked into. The write-pulse bench (`write_pulse`) takes a write with the kit's mismatch on one column at sf_cold.
 
 ## The spread of the split
 

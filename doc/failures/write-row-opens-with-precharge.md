@@ -4,7 +4,7 @@ In a write, rs_ctrl raised PCHB (the precharge off), WEN and WLEN from the same 
 
 ## Fix
 
-The row of a write now opens from the second tap of the pulse chain, while WEN opens with the phase. A write's wait, the and2b_1 of the latched WE and the second tap, enters the cut of WLEN through an or2 into the a21o's B1 input together with the fourth tap, which closes the row. WEN is the and3_4 of the access hold, the latched WE and PCHB, and the access hold is released at the third tap in a read and at the fourth in a write by a mux2 on the latched WE. The fourth tap is fed through an and2 with the latched WE, so it switches in a write only. In a deck of the power bench at tt with the first of these circuits (the WEN and the fourth tap of the second row of the table below), a write's WLEN rose 3.28 ns after the clock edge against 2.10 ns before, and was high for 0.86 ns against 1.31 ns; the written line was below VDD/2 0.95 ns before the row was at VDD/2, the cell flipped 0.15 ns after it, and the other line fell to 1.59 V against 1.09 V before.
+The row of a write now opens from the second tap of the pulse chain, while WEN opens with the phase. A write's wait, the and2b_1 of the latched WE and the second tap, enters the cut of WLEN through an or2 into the a21o's B1 input together with the fourth tap, which closed the row (now the fifth, below). WEN is the and3_4 of the access hold, the latched WE and PCHB, and the access hold is released at the third tap in a read and at the fourth in a write by a mux2 on the latched WE. The fourth tap is fed through an and2 with the latched WE, so it switches in a write only. In a deck of the power bench at tt with the first of these circuits (the WEN and the fourth tap of the second row of the table below), a write's WLEN rose 3.28 ns after the clock edge against 2.10 ns before, and was high for 0.86 ns against 1.31 ns; the written line was below VDD/2 0.95 ns before the row was at VDD/2, the cell flipped 0.15 ns after it, and the other line fell to 1.59 V against 1.09 V before.
 
 ## Attempts
 
@@ -26,6 +26,10 @@ The last cut still read 51.06 uA at tt: the written line now falls before the ro
 | the last cut above | 51.06 | 5.642 | 4.575 | 1.225 / 1.630 | 3.184 / 1.659 |
 | fourth tap through an and2 with the latched WE | 51.50 | 5.792 | 4.509 | 1.239 / 1.569 | 3.324 / 1.654 |
 | the last cut, WEN an and3_4 with PCHB (not on the row before) | 50.64 | 5.569 | 4.567 | 1.237 / 1.635 | 3.114 / 1.646 |
-| both, kept | 50.43 | 5.583 | 4.507 | 1.253 / 1.574 | 3.112 / 1.648 |
+| both | 50.43 | 5.583 | 4.507 | 1.253 / 1.574 | 3.112 / 1.648 |
 
-The fourth tap alone saved 0.06 pC a read in rs_ctrl but the slices drew 0.14 pC more a write, which was not looked into; with WEN waiting for PCHB both savings held. The kept circuit is still 0.43 uA over the 50 uA of supply_current, and the row stands unmet in signoff/pending. Against the split of commit 9911875 (doc/power_split.md, 49.71 uA with CLK through a buf_2), the slices draw 0.83 uA less, rs_ctrl 1.03 uA more, VDDM 0.39 uA more (in the write, when the cells flip) and rs_dio 0.19 uA more. The clock's driver differs between the two, so the split does not say how much of rs_ctrl's rise is the new gates and how much the sharper clock edge.
+The fourth tap alone saved 0.06 pC a read in rs_ctrl but the slices drew 0.14 pC more a write, which was not looked into; with WEN waiting for PCHB both savings held. That circuit was still 0.43 uA over the 50 uA of supply_current, and the row stands unmet in signoff/pending. Against the split of commit 9911875 (doc/power_split.md, 49.71 uA with CLK through a buf_2), the slices draw 0.83 uA less, rs_ctrl 1.03 uA more, VDDM 0.39 uA more (in the write, when the cells flip) and rs_dio 0.19 uA more. The clock's driver differs between the two, so the split does not say how much of rs_ctrl's rise is the new gates and how much the sharper clock edge.
+
+## The close moved to a fifth tap
+
+In the CI run of commit a965db8, which closed the write's row at the fourth tap, the access bench at ss_cold read row 12 as all ones after writing 0x0000 to it, and access_time failed with 17 wrong reads. A copy of that run's deck with rs_ctrl's nodes saved showed why. The second tap rose 4.09 ns after the edge, the cut of WLEN fell 0.86 ns later through write_wait, the or2 and the a21o, and WLEN took a further 0.6 ns to rise through the inverted input of its and2b_4, while the fourth tap came 1.75 ns after the second and raised the cut again. The first write held its row for 0.57 ns; in the second the cut was low for 0.73 ns and WLEN reached 0.02 V, so the row never opened. A fifth delay cell, in a write only, now closes the row and releases the access hold. Figures of the kept circuit from the CI run of commit e816ffd: power at tt 51.143 uA (write 5.725 pC, read 4.508 pC), the fifth delay cell and the longer row adding 0.14 pC a write; a write's WLEN rises 3.16 ns after the clock edge and is high for 1.35 ns, a read's 2.09 ns and 0.26 ns; access at ss_cold 1.69 ns with a least split of 571 mV and no wrong read, and at the other corners as in the README; the function bench with no error at any corner. The address-changing deck, the write-pulse bench and the screen bench had not ended when the run was stopped.
