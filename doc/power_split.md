@@ -18,7 +18,9 @@ Run: `make powersplit` on the circuit of commit d50cff0 (on a copy of its workin
 the commit, with the same devices), in which a write's row opens from the second tap of the
 pulse chain and WEN waits for PCHB (doc/read_pulse.md), CLK through a clkbuf_4, extracted slice
 and kit cells. There the row closed at the fourth tap; it now closes at a fifth, in a write only,
-and the split was not taken again.
+and the split was not taken again. With the fifth tap the power bench gave 51.143 uA at tt, 5.725 pC
+in a write cycle and 4.508 pC in a read cycle (same stimulus and clock driver, CI run of commit
+e816ffd).
 
 | Blocks | Current (uA) | Write cycle (pC) | Read cycle (pC) |
 |---|---|---|---|
