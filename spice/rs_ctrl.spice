@@ -48,8 +48,8 @@ xtest tm_q ce_q pd_n VSS VSS VDD VDD test sky130_fd_sc_hd__and3_1
 * before the cell opens and the other line is drained only while the cell
 * flips. The write's row and WEN close at the fifth tap: the row's opening
 * takes about a delay cell, and at ss_cold a close at the fourth tap left a
-* row of 0.57 ns, or none. The chain is not cut by its own taps, so each tap stays high to
-* the end of the phase and needs no latch. The read's row pulse is a few
+* row of 0.57 ns, or none. The chain is not cut by its own taps, so each tap
+* stays high to the end of the phase and needs no latch. The read's row pulse is a few
 * hundred picoseconds, so WLEN and the high predecode are strong gates that
 * pass it whole (on 1x gates it was lost at ff_hot).
 xread we_q normal VSS VSS VDD VDD read sky130_fd_sc_hd__and2b_1
@@ -66,9 +66,9 @@ xpulse5 pulse4 VSS VSS VDD VDD pulse5 sky130_fd_sc_hd__clkdlybuf4s50_1
 * enters the cut through the a21o's B1 input with the fifth tap, so a read's
 * row opens through WLEN's B input and closes through A1 and A2 alone. The
 * read's pulse is set by the phase, pulse1 and the read signal, so none of
-* them carries a gate that a read does not need: a third input on WLEN, an
-* a211o for the cut, or one more gate on the phase and the read signal each
-* moved the least split at fs_hot by 56 to 102 mV.
+* them carries a gate that a read does not need: three first cuts that put
+* a third input on WLEN, an a211o in the cut, or one more gate on the phase
+* and the read signal moved the least split at fs_hot by 56 to 102 mV.
 xwait pulse2 we_q VSS VSS VDD VDD write_wait sky130_fd_sc_hd__and2b_1
 xwshut pulse5 write_wait VSS VSS VDD VDD write_shut sky130_fd_sc_hd__or2_1
 xcut pulse1 read write_shut VSS VSS VDD VDD cut sky130_fd_sc_hd__a21o_1

@@ -4,7 +4,7 @@ In a write, rs_ctrl raised PCHB (the precharge off), WEN and WLEN from the same 
 
 ## Fix
 
-The row of a write now opens from the second tap of the pulse chain, while WEN opens with the phase. A write's wait, the and2b_1 of the latched WE and the second tap, enters the cut of WLEN through an or2 into the a21o's B1 input together with the fourth tap, which closed the row (now the fifth, below). WEN is the and3_4 of the access hold, the latched WE and PCHB, and the access hold is released at the third tap in a read and at the fourth in a write by a mux2 on the latched WE. The fourth tap is fed through an and2 with the latched WE, so it switches in a write only. In a deck of the power bench at tt with the first of these circuits (the WEN and the fourth tap of the second row of the table below), a write's WLEN rose 3.28 ns after the clock edge against 2.10 ns before, and was high for 0.86 ns against 1.31 ns; the written line was below VDD/2 0.95 ns before the row was at VDD/2, the cell flipped 0.15 ns after it, and the other line fell to 1.59 V against 1.09 V before.
+The row of a write now opens from the second tap of the pulse chain, while WEN opens with the phase. A write's wait, the and2b_1 of the latched WE and the second tap, enters the cut of WLEN through an or2 into the a21o's B1 input together with the fourth tap, which closed the row (now the fifth, below). WEN is the and3_4 of the access hold, the latched WE and PCHB, and the access hold is released at the third tap in a read and at the closing tap in a write by a mux2 on the latched WE. The fourth tap is fed through an and2 with the latched WE, so it (and now the fifth) switches in a write only. In a deck of the power bench at tt with the first of these circuits (the WEN and the fourth tap of the second row of the table below), a write's WLEN rose 3.28 ns after the clock edge against 2.10 ns before, and was high for 0.86 ns against 1.31 ns; the written line was below VDD/2 0.95 ns before the row was at VDD/2, the cell flipped 0.15 ns after it, and the other line fell to 1.59 V against 1.09 V before.
 
 ## Attempts
 
